@@ -32,8 +32,9 @@ module sar_ctrl (
     // =========================================================================
 
     // Rising edges from the first edge after reset release to cal_done
-    // (offset 5 x 3, then four boundary runs of 3 x 3 + 2 x 5).
-    localparam int CAL_CYCLES = 91;
+    // (2 in the reset synchronizer, offset 5 x 3, then four boundary runs
+    // of 3 x 3 + 2 x 5).
+    localparam int CAL_CYCLES = 93;
 
     localparam logic [2:0] MODE_OS   = 3'd0,
                            MODE_ML1  = 3'd1,
@@ -62,6 +63,9 @@ module sar_ctrl (
     // State
     // =========================================================================
 
+    logic [1:0]  reset_sync;
+    logic        rst_sync_n;
+    logic        cmp_en_latched;
     logic [2:0]  mode;
     logic [3:0]  count;         // slot phase in calibration, cycle in conversion
     logic [9:0]  mask;          // trial bit, one-hot
@@ -146,14 +150,26 @@ module sar_ctrl (
                       || (hold_conv && !hold && (count == 4'd4 || count == 4'd5)));
 
     // =========================================================================
+    // Reset synchronizer
+    // =========================================================================
+
+    // Asserted at once, released on the second rising edge after rst_n
+    // rises, so rst_n may be released in either clock phase.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign rst_sync_n = reset_sync[1];
+
+    // =========================================================================
     // Sequencer
     // =========================================================================
 
-    // rst_n has no synchronizer, so the bench must release it in the low
-    // half of clk. The first rising edge after release starts slot A.
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             mode         <= MODE_OS;
             count        <= SLOT_INIT;
             mask         <= 10'b00000_10000;
@@ -332,8 +348,17 @@ module sar_ctrl (
     // Outputs
     // =========================================================================
 
-    // cmp_en only changes at the rising edge, while ~clk is low
-    assign cmp_clk = cmp_en & ~clk;
+    // Comparator clock gate. The latch is open while clk is high and holds
+    // through the low half, in which cmp_clk pulses, so the enable cannot
+    // glitch it whatever its delay from the rising edge.
+    always_latch begin
+        if (!rst_sync_n)
+            cmp_en_latched = 1'b0;
+        else if (clk)
+            cmp_en_latched = cmp_en;
+    end
+
+    assign cmp_clk = cmp_en_latched & ~clk;
 
     // the banks tie their off plates to their bias while the array samples
     assign trim_hm = code_hm;

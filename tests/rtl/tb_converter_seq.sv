@@ -56,13 +56,13 @@ module tb_converter_seq;
         check("bus_cal_done", bus[42] === 1'b1 && bus[0] === 1'b1 && bus[1] === 1'b0
                               && bus[39:35] === 5'd0 && bus[29:25] === 5'd16,
               $sformatf("bus=%b", bus));
-        check("clock_edges_filtered", dut.cycle == 91 && edges == 95,
+        check("clock_edges_filtered", dut.cycle == 93 && edges == 97,
               $sformatf("cycle=%0d edges=%0d", dut.cycle, edges));
 
         // first normal conversion, comparator high keeps every bit
         wait (bus[40] === 1'b1);
         #1;
-        check("bus_dout_valid", dut.dout == 10'd1023 && dut.cycle == 106,
+        check("bus_dout_valid", dut.dout == 10'd1023 && dut.cycle == 108,
               $sformatf("dout=%0d cycle=%0d", dut.dout, dut.cycle));
 
         // hold conversion: dn follows hold_code, dp its complement

@@ -204,6 +204,24 @@ module tb_sar_ctrl;
 
     int cmp_count = 0;
 
+    // the gated comparator clock may only rise with a falling clk and is
+    // never high while clk is high
+    realtime clk_fall_time = 0;
+    int      gate_errors   = 0;
+
+    always @(negedge clk) clk_fall_time = $realtime;
+
+    always @(posedge cmp_clk) begin
+        if (clk !== 1'b0 || $realtime != clk_fall_time)
+            gate_errors++;
+    end
+
+    always @(posedge clk) begin
+        #0.01;
+        if (cmp_clk !== 1'b0)
+            gate_errors++;
+    end
+
     always @(posedge cmp_clk) begin
         cmp_count++;
         if (!cal_done)
@@ -213,6 +231,13 @@ module tb_sar_ctrl;
     // =========================================================================
     // Helpers
     // =========================================================================
+
+    // release phases of rst_n
+    localparam int RELEASE_LOW       = 0,   // low half, away from both edges
+                   RELEASE_HIGH      = 1,   // 1 ns after a rising edge
+                   RELEASE_BEFORE_UP = 2;   // 0.5 ns before a rising edge
+
+    int release_phase = RELEASE_LOW;
 
     task automatic start_calibration();
         rst_n = 1'b0;
@@ -224,9 +249,20 @@ module tb_sar_ctrl;
         pulse_index = 0;
         repeat (3) @(posedge clk);
 
-        // release in the low half, away from the sampling edge
-        @(negedge clk);
-        rst_n = 1'b1;
+        case (release_phase)
+            RELEASE_HIGH: begin
+                @(posedge clk);
+                #1 rst_n = 1'b1;
+            end
+            RELEASE_BEFORE_UP: begin
+                @(negedge clk);
+                #(PERIOD / 2 - 0.5) rst_n = 1'b1;
+            end
+            default: begin
+                @(negedge clk);
+                #5 rst_n = 1'b1;
+            end
+        endcase
     endtask
 
     task automatic wait_done();
@@ -254,7 +290,9 @@ module tb_sar_ctrl;
     // Tests
     // =========================================================================
 
-    localparam int EXPECT_CAL_CYCLES = 91;
+    localparam int EXPECT_CAL_CYCLES = 93;
+
+    string phase_names[3] = '{"low", "high", "before_rise"};
 
     int  conv_errors, timing_errors, hold_errors, load_errors;
     int  start_edge, valid_edge, conv_pulses;
@@ -461,6 +499,67 @@ module tb_sar_ctrl;
                                    && run_codes[3] == 7 && run_codes[4] == 31
                                    && dut.code_hm == 19,
               $sformatf("error=%b runs%s hm=%0d", cal_error, codes_text(), dut.code_hm));
+
+        // ---------------------------------------------------------------------
+        // Reset release in either clock phase
+        // ---------------------------------------------------------------------
+
+        stuck     = -1;
+        hm_target = 16.0;
+        hm_offset = 0.5;
+        foreach (phase_names[i]) begin
+            release_phase = i;
+            start_calibration();
+            wait_done();
+            check({"reset_release_", phase_names[i]},
+                  done_edge == EXPECT_CAL_CYCLES && unknown_outputs == 0
+                  && dut.code_os == os_clean && dut.code_ml == ml_clean
+                  && dut.code_hm == hm_clean && !cal_error,
+                  $sformatf("cal_done after %0d cycles, os=%0d ml=%0d hm=%0d unknown=%0d",
+                            done_edge, dut.code_os, dut.code_ml, dut.code_hm, unknown_outputs));
+        end
+        release_phase = RELEASE_LOW;
+
+        // ---------------------------------------------------------------------
+        // Reset in the middle of a conversion and of a calibration
+        // ---------------------------------------------------------------------
+
+        foreach (phase_names[i]) begin
+            vin = inputs[6];
+            wait_edges(7);                  // mid-conversion
+            #(PERIOD / 4);
+            release_phase = i;
+            rst_n = 1'b0;
+            #1;
+            code = (sample === 1'b0 && cal === 1'b0 && cmp_clk === 1'b0 && cal_done === 1'b0
+                    && dout_valid === 1'b0 && dp === PAT_SAMPLE && dn === PAT_SAMPLE);
+            start_calibration();
+            wait_done();
+            @(posedge dout_valid);
+            #2;
+            check({"reset_mid_conversion_", phase_names[i]},
+                  code == 1 && done_edge == EXPECT_CAL_CYCLES && unknown_outputs == 0
+                  && dut.code_ml == ml_clean && dut.code_hm == hm_clean && dout == expected[6],
+                  $sformatf("cleared=%0d cal_done after %0d cycles, ml=%0d hm=%0d dout=%0d",
+                            code, done_edge, dut.code_ml, dut.code_hm, dout));
+        end
+
+        release_phase = RELEASE_HIGH;
+        start_calibration();
+        wait_edges(40);                     // inside the M-L searches
+        #(PERIOD / 3);
+        release_phase = RELEASE_BEFORE_UP;
+        start_calibration();
+        wait_done();
+        check("reset_mid_calibration", done_edge == EXPECT_CAL_CYCLES && unknown_outputs == 0
+                                       && dut.code_os == os_clean && dut.code_ml == ml_clean
+                                       && dut.code_hm == hm_clean && !cal_error,
+              $sformatf("cal_done after %0d cycles, os=%0d ml=%0d hm=%0d",
+                        done_edge, dut.code_os, dut.code_ml, dut.code_hm));
+        release_phase = RELEASE_LOW;
+
+        check("cmp_clk_gated", gate_errors == 0 && cmp_count > 0,
+              $sformatf("%0d gate errors over %0d pulses", gate_errors, cmp_count));
 
         // ---------------------------------------------------------------------
         // Summary
