@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG  := signoff/colsplit.toml
+ARRAY_CONFIG := signoff/colsplit_array.toml
 BUILD   := build
 
-.PHONY: all setup netlists rtl converter test test-model test-rtl signoff pending clean
+.PHONY: all setup netlists rtl gds converter test test-model test-rtl signoff pending clean
 
 all: netlists rtl
 
@@ -15,7 +17,7 @@ all: netlists rtl
 # ==============================================================================
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest klayout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e model
 
 netlists:
@@ -26,6 +28,10 @@ rtl: $(BUILD)/rtl/sar_ctrl.vvp
 $(BUILD)/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ rtl/sar_ctrl.sv
+
+gds:
+	$(PYTHON_EXE) layout/tsc_array.py $(BUILD)/gds/tsc_array.gds
+	$(PYTHON_EXE) layout/check_rules.py $(BUILD)/gds/tsc_array.gds
 
 # ==============================================================================
 # Main job: the whole converter at the typical corner
@@ -38,16 +44,17 @@ converter: setup all
 # Tests and sign-off
 # ==============================================================================
 
-test: setup all test-model test-rtl signoff pending
+test: setup all test-model test-rtl gds signoff pending
 
 test-model:
-	$(PYTHON) -m pytest -q tests/model tests/benches
+	$(PYTHON) -m pytest -q tests/model tests/benches tests/layout
 
 test-rtl:
 	$(MAKE) -C tests/rtl
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(ARRAY_CONFIG)
 
 pending:
 	@echo "Pending items (signoff/pending):"

@@ -165,8 +165,13 @@ def instance_parts(line):
     return [word.upper() for word in plain[:-1]], plain[-1].upper(), params
 
 
-def flatten(name, library, mapping, prefix, depth=0):
-    """cap_cmim instances of a subcircuit as (name, plus, minus, params), nets mapped to the top."""
+def flatten(name, library, mapping, prefix, depth=0, wiring=None):
+    """cap_cmim instances of a subcircuit as (name, plus, minus, params), nets mapped to the top.
+
+    Plain capacitors and resistors, as an extraction writes for wiring and the
+    substrate, are not devices of the array: their values are checked and the
+    capacitors go to wiring as (name, net, net, farads) when a list is given.
+    """
     if depth > 20:
         raise NetlistError(f"subcircuits nest too deep below {name}")
     ports, body = library[name]
@@ -178,10 +183,26 @@ def flatten(name, library, mapping, prefix, depth=0):
             if keyword in (".param", ".ic", ".nodeset"):
                 continue
             raise NetlistError(f"unsupported statement in {name}: {line}")
-        if first != "x":
-            raise NetlistError(f"unsupported element in {name} (only cap_cmim and subcircuits): {line}")
-        nodes, device, params = instance_parts(line)
         instance = prefix + line.split()[0].upper()
+        if first in "cr":
+            words = line.split()
+            if len(words) < 4:
+                raise NetlistError(f"{instance}: element needs two nodes and a value: {line}")
+            try:
+                value = spice_number(words[3])
+            except ValueError as error:
+                raise NetlistError(f"{instance}: {error}") from None
+            nets = [mapping.get(word.upper(), word.upper() if not prefix else f"{prefix}{word.upper()}")
+                    for word in words[1:3]]
+            if first == "c" and not 0 <= value < 1e-9:
+                raise NetlistError(f"{instance}: {words[3]} is not a wiring capacitance (0 to 1 nF)")
+            if first == "c" and wiring is not None:
+                wiring.append((instance, nets[0], nets[1], value))
+            continue
+        if first != "x":
+            raise NetlistError(f"unsupported element in {name} (only cap_cmim, subcircuits and wiring R and C): "
+                               f"{line}")
+        nodes, device, params = instance_parts(line)
         nets = [mapping.get(node, node if not prefix else f"{prefix}{node}") for node in nodes]
         if device == DEVICE:
             if len(nets) != 2:
@@ -191,7 +212,7 @@ def flatten(name, library, mapping, prefix, depth=0):
             inner_ports = library[device][0]
             if len(inner_ports) != len(nets):
                 raise NetlistError(f"{instance}: {device} has {len(inner_ports)} ports, {len(nets)} given")
-            found += flatten(device, library, dict(zip(inner_ports, nets)), instance + ".", depth + 1)
+            found += flatten(device, library, dict(zip(inner_ports, nets)), instance + ".", depth + 1, wiring)
         else:
             raise NetlistError(f"{instance}: subcircuit {device} is not defined in the file")
     return found
@@ -222,6 +243,7 @@ def classify(net):
 
 
 def capacitor(instance, plus, minus, params, path):
+    """Model capacitors of one cap_cmim; a dummy with both plates on one net gives none."""
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{path}: {instance} has no {key}=")
@@ -235,6 +257,8 @@ def capacitor(instance, plus, minus, params, path):
     if count != int(count) or count < 1:
         raise NetlistError(f"{path}: {instance} has m={params['m']}, not a whole number")
 
+    if plus == minus:
+        return []
     ends = []
     for net in (plus, minus):
         kind = classify(net)
@@ -281,8 +305,7 @@ def check(caps, path):
                 raise NetlistError(f"{path}: half {half} has no capacitor {names}")
 
 
-def read_array(path, cap="typ", pdk_root=None, constants=None):
-    """Array of subcircuit tsc_array in a SPICE file, at a cap corner of the kit."""
+def read_library(path):
     path = Path(path)
     try:
         text = path.read_text()
@@ -291,9 +314,30 @@ def read_array(path, cap="typ", pdk_root=None, constants=None):
     library = subcircuits(text)
     if SUBCIRCUIT not in library:
         raise NetlistError(f"{path}: subcircuit tsc_array not found")
+    return library
+
+
+def read_array(path, cap="typ", pdk_root=None, constants=None):
+    """Array of subcircuit tsc_array in a SPICE file, at a cap corner of the kit.
+
+    The file may be the schematic or an extracted netlist: shorted dummies and
+    wiring capacitors are left out (read_wiring gives the latter).
+    """
+    library = read_library(path)
     carea, cperimeter = constants if constants else cap_constants(cap, pdk_root)
     caps = []
     for instance, plus, minus, params in flatten(SUBCIRCUIT, library, {}, ""):
         caps += capacitor(instance, plus, minus, params, path)
     check(caps, path)
     return Array(tuple(caps), carea, cperimeter)
+
+
+def read_wiring(path):
+    """Plain capacitors of tsc_array summed for each pair of nets, {(net, net): farads}, names sorted."""
+    wiring = []
+    flatten(SUBCIRCUIT, read_library(path), {}, "", wiring=wiring)
+    total = {}
+    for _, first, second, value in wiring:
+        key = tuple(sorted((first, second)))
+        total[key] = total.get(key, 0.0) + value
+    return total

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from colsplit import NetlistError, Parasitics, cap_constants, cap_corner, read_array
-from colsplit.netlist import spice_number
+from colsplit.netlist import read_wiring, spice_number
 
 CASE = "tests/cases/tsc_array_small.spice"
 
@@ -93,7 +93,10 @@ def test_cap_corner_scales_area(root):
     ("xcal_p x2_p bcal_p cap_cmim w=5.1u l=5.1u", "", "CAL of half P"),
     ("xca2_p x1_p x2_p", "xca2_p x1_p x2_n", "joins the two halves"),
     ("xm0_p x1_p bm_p0 cunit", "xm0_p x1_p bm_p0 cother", "not defined"),
-    ("xcd2_p x1_p vssa cap_cmim w=5.1u l=5.1u", "ccd2_p x1_p vssa 40f", "unsupported element"),
+    ("xcd2_p x1_p vssa cap_cmim w=5.1u l=5.1u", "ccd2_p x1_p vssa 40x", "40x is not a wiring"),
+    ("xcd2_p x1_p vssa cap_cmim w=5.1u l=5.1u", "ccd2_p x1_p vssa 4o0f", "4o0f"),
+    ("xcd2_p x1_p vssa cap_cmim w=5.1u l=5.1u", "ccd2_p x1_p vssa", "two nodes and a value"),
+    ("xcd2_p x1_p vssa cap_cmim w=5.1u l=5.1u", "dcd2_p x1_p vssa dmodel", "unsupported element"),
 ])
 def test_garbled_netlists_fail(root, tmp_path, old, new, message):
     text = (root / CASE).read_text()
@@ -102,6 +105,48 @@ def test_garbled_netlists_fail(root, tmp_path, old, new, message):
     broken.write_text(text.replace(old, new, 1))
     with pytest.raises(NetlistError, match=message):
         read_array(broken)
+
+
+def extracted_form(schematic):
+    """The schematic as an extraction writes it: numbered instances, l before w,
+    shorted dummies, wiring capacitors and a substrate tie."""
+    lines, count = [], 0
+    for line in schematic.read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("XC") and "cap_cmim" in words:
+            lines.append(f"X{count} {words[1]} {words[2]} cap_cmim l={words[5][2:]} w={words[4][2:]}")
+            count += 1
+        elif line.startswith(".ends"):
+            lines += ["X9000 VSSA VSSA cap_cmim l=5.1u w=5.1u", "X9001 TOP_P TOP_P cap_cmim l=5.1u w=5.1u",
+                      "Cw0 TOP_P X1_P 3.5e-16", "Cw1 X1_P untied_substrate 1.2e-14",
+                      "Cw2 X1_P TOP_P 0.5f", "Rfloat0 untied_substrate 0 1e15",
+                      "Rsubstrate untied_substrate 0 1m", line]
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_extracted_form_reads_as_schematic(root, tmp_path, designed):
+    path = tmp_path / "tsc_array.spice"
+    path.write_text(extracted_form(root / "spice" / "tsc_array.spice"))
+    array = read_array(path)
+    assert len(array.capacitors) == 288
+    assert same_networks(array, designed)
+    wiring = read_wiring(path)
+    assert wiring[("TOP_P", "X1_P")] == pytest.approx(0.85e-15, rel=1e-9)
+    assert wiring[("UNTIED_SUBSTRATE", "X1_P")] == pytest.approx(12e-15, rel=1e-9)
+    assert len(wiring) == 2
+
+
+def test_plain_capacitor_is_wiring_not_a_unit(root, tmp_path):
+    text = (root / CASE).read_text()
+    old = "xcd2_p x1_p vssa cap_cmim w=5.1u l=5.1u"
+    assert old in text
+    path = tmp_path / "plain.spice"
+    path.write_text(text.replace(old, "ccd2_p x1_p vssa 40f", 1))
+    grounds = [cap for cap in read_array(path).capacitors if cap.kind == "ground" and cap.half == "P"]
+    assert len(grounds) == 4
+    assert read_wiring(path) == {("VSSA", "X1_P"): pytest.approx(40e-15)}
 
 
 def test_missing_or_binary_file_fails(tmp_path):
