@@ -4,14 +4,19 @@
 # ------------------------------------------------------------------------------
 """Write build/gds/tsc_array.gds with KLayout's Python module.
 
-Half P is drawn in rows beside its own trunks and spines on the right; half N
-is the same drawing turned by 180 degrees about the array centre, so every
-capacitor of one half has its partner of the other half at the mirrored point.
-Each MIM sits on its own Metal5 bottom plate, whose tab drops through Via4 to a
-Metal4 track under the row and on to a Metal3 trunk beside the array. The top
-plates of a row join one TopMetal1 strip, which crosses a grounded Metal5
-shield over the trunks to a TopMetal2 spine. Inside a row the bottom plates lie
-between the strip and the tracks, except in the gaps between slots.
+Half P is drawn in rows with its trunks, spines and trim banks on the right;
+half N is the same drawing turned by 180 degrees about the array centre, so
+every capacitor of one half has its partner of the other half at the mirrored
+point. The unit rows come in pairs of one node and one half, which share one
+TopMetal1 strip over their facing edges. Pairs meet back to back with a
+grounded Metal5 line between them. Each unit's Metal5 bottom plate drops
+through Via4 to a Metal4 track under its row and on to a Metal3 trunk beside
+the array. A bridge unit (Ca1, Ca2) reaches the strip of the neighbouring pair
+through a short TopMetal2 jumper, and each strip leaves for its spine on
+TopMetal2. The trim cells sit outside the dummy ring, one compact cluster for
+each bank bit under its node's spine, with the cluster's Metal5 plate on the
+array edge as its pin. A substrate tie under the VSSA trunk grounds the
+substrate in the extraction.
 Run from the repository root: $PYTHON_EXE layout/tsc_array.py [output.gds]
 """
 import math
@@ -29,18 +34,20 @@ from gen_tsc_array import BANKS, UNIT, UNIT_GROUPS, node, ports  # noqa: E402
 CELL = "tsc_array"
 OUTPUT = ROOT / "build" / "gds" / f"{CELL}.gds"
 FLOATING = ("TOP", "X1", "X2")
-SPINES = ("TOP", "X1", "X2")          # inner to outer; X1 keeps TOP and X2 apart
 
 # ==============================================================================
 # Kit layers (GDS layer, datatype)
 # ==============================================================================
 
 LAYERS = {
+    "Activ":     (1, 0),   "pSD":           (14, 0),  "Cont":           (6, 0),
+    "Metal1":    (8, 0),   "Via1":          (19, 0),  "Metal2":         (10, 0),
+    "Via2":      (29, 0),
     "Metal3":    (30, 0),  "Metal3.pin":    (30, 2),  "Metal3.text":    (30, 25),
     "Via3":      (49, 0),
     "Metal4":    (50, 0),
     "Via4":      (66, 0),
-    "Metal5":    (67, 0),
+    "Metal5":    (67, 0),  "Metal5.pin":    (67, 2),  "Metal5.text":    (67, 25),
     "MIM":       (36, 0),
     "Vmim":      (129, 0),
     "TopVia1":   (125, 0),
@@ -55,9 +62,10 @@ LAYERS = {
 
 PITCH_X     = 7.7     # slot pitch along a row
 PITCH_Y     = 7.5     # row pitch
-COLUMNS     = 16      # slots per row inside the dummy ring
-MIM_M5      = 0.6     # Metal5 around MIM (MIM.c)
-VIA_MIM     = 0.36    # MIM around Vmim (MIM.d)
+COLUMNS     = 17      # slots per row inside the dummy ring; column 8 is the centre
+UNIT_ROWS   = 16      # rows of both halves inside the dummy ring
+MIM_M5      = 0.6     # Metal5 around MIM (Mim_c), also MIM to MIM (Mim_b)
+VIA_MIM     = 0.36    # MIM around Vmim (Mim_d)
 VIA_TOP     = 0.42    # Vmim and TopVia1, and TopMetal1 around them
 VIA_SPACE   = 0.84
 TAB_VIA     = 0.9     # MIM edge to the vias in the tab; Magic's deck keeps Via4 0.81 from MIM
@@ -65,20 +73,31 @@ TAB_HALF    = 3.15
 VIA4        = 0.19
 TV2         = 0.9     # TopVia2, 0.5 of TopMetal1 and TopMetal2 around it
 PAD         = 1.9
-STRIP       = (-2.61, -0.97)   # row strip on TopMetal1, about the row centre
-STRIP_PAD   = (-2.9, -1.0)     # strip end over its TopVia2
+STRIP       = 2.4     # half width of a pair's strip on TopMetal1, about the pair middle
+STRIP_END   = 1.24    # strip beyond the outer units' MIMs, half the space between two MIMs
+STRIP_TV1   = -2.39   # TopVia1 of a bridge's bottom plate under the strip, about the row centre
 UPPER       = (0.75, 2.65)     # pads clear of the strip: dummies and bridges
 UPPER_VIA   = 1.49             # their Vmim and TopVia1
-LINE        = (0.7, 2.7)       # bridge line on TopMetal2
+JUMPER      = 2.0              # TopMetal2 jumper of a bridge
+GAP_LINE    = 0.2              # grounded Metal5 line between pairs
 TRACK_WIDTH = 0.2
-TRACK_SLOTS = [round(2.82 - 0.44 * k, 3) for k in range(13)]   # highest first, VSSA lowest
+TRACK_SLOTS = [round(2.82 - 0.44 * k, 3) for k in range(13)]   # from the row's back
 TRUNK_WIDTH = 0.3
 TRUNK_PITCH = 0.6
-SPINE_WIDTH = 3.0
-SPINE_PITCH = 7.0
-TM2_SPACE   = 2.0
-RING_GAP    = 1.5     # ring slot edge to the shield
-SHIELD_GAP  = 2.0     # shield to the first spine
+SPINE_WIDTH = 2.0
+RING_GAP    = 1.5     # ring slot edge to the trunk shield
+SHIELD_GAP  = 2.0     # trunk shield to the TOP spine
+HALO        = 8.0     # Magic's side halo: nothing couples further apart
+BANK_GAP    = 4.0     # between the clusters of two bank bits
+TIE         = 0.6     # substrate tie, Activ and metal squares
+
+# half P's pairs of rows by node; half N holds the turned pairs 7 - k
+PAIR_NODES = {0: "TOP", 4: "X2", 5: "X1", 6: "TOP"}
+
+
+def snap(value):
+    """Nearest place on the 5 nm grid."""
+    return round(value / 0.005) * 0.005
 
 
 def side(size):
@@ -97,52 +116,45 @@ UNIT_SIDE = side(UNIT)
 # ==============================================================================
 
 class Slot:
-    """One place on the pitch: a unit, one or two trim cells of one bit, or a dummy.
+    """One place on the pitch: a unit or a dummy.
 
-    A slot whose plates are both floating nodes is a bridge. In the rows of its
-    bottom node ("down") the bottom plate joins the row strip and the top plate
-    leaves on TopMetal2; in the rows of its top node ("up") it is the reverse.
+    A slot whose plates are both floating nodes is a bridge. In a "down"
+    bridge the bottom plate joins the row strip and the top plate jumps to the
+    neighbouring pair; in an "up" bridge it is the reverse.
     """
 
-    def __init__(self, name, top, bottom, size, cells=1):
-        self.name, self.top, self.bottom, self.size, self.cells = name, top, bottom, size, cells
-        self.row_node = top
+    def __init__(self, name, top, bottom, row_node):
+        self.name, self.top, self.bottom, self.row_node = name, top, bottom, row_node
+        self.bridge = ""
         if bottom in FLOATING:
-            self.row_node = top if bottom == "TOP" else bottom
-        self.bridge = "" if bottom not in FLOATING else ("up" if self.row_node == top else "down")
+            self.bridge = "down" if row_node == bottom else "up"
 
     @property
     def dummy(self):
         return self.top == "VSSA"
 
     @property
-    def line(self):
-        """Node that the bridge takes to its spine on TopMetal2."""
+    def jump(self):
+        """Node that the bridge's jumper reaches in the neighbouring pair."""
         return {"up": self.bottom, "down": self.top}.get(self.bridge, "")
 
 
 def dummy():
-    return Slot("dummy", "VSSA", "VSSA", UNIT_SIDE)
+    return Slot("dummy", "VSSA", "VSSA", "")
 
 
-def groups_by_node():
-    """Slot groups of the rows of each floating node, each group a list of equal slots."""
-    found = {}
-    for name, count, top, bottom, _ in UNIT_GROUPS:
-        slots = [Slot(name, top, bottom, UNIT_SIDE) for _ in range(count)]
-        found.setdefault(slots[0].row_node, []).append(slots)
-    for name, top, bottom, size, _ in BANKS:
-        for bit in range(5):
-            cells = 1 << bit
-            slots = [Slot(f"{name}{bit}", top, f"{bottom}{bit}", side(size), 2) for _ in range(cells // 2)]
-            slots += [Slot(f"{name}{bit}", top, f"{bottom}{bit}", side(size), 1)] * (cells % 2)
-            found.setdefault(top, []).append(slots)
-    return found
+def pair_of(row):
+    return row // 2
+
+
+def half_rows():
+    """Rows of half P, lowest first."""
+    return sorted(row for pair in PAIR_NODES for row in (2 * pair, 2 * pair + 1))
 
 
 def spread(quads, groups):
     """Share the quads among the groups so that every group runs from the centre outwards."""
-    needs = [len(group) // 4 for group in groups]
+    needs = [count // 4 for _, count in groups]
     given = [0] * len(groups)
     placed = {}
     for quad in quads:
@@ -150,81 +162,126 @@ def spread(quads, groups):
         if not waiting:
             break
         pick = min(waiting, key=lambda k: ((given[k] + 0.5) / needs[k], k))
-        placed[quad] = groups[pick][4 * given[pick]]
+        placed[quad] = groups[pick][0]
         given[pick] += 1
+    if any(given[k] < needs[k] for k in range(len(groups))):
+        raise ValueError("too few quads for the groups")
     return placed
 
 
-def floor_plan():
-    """Rows of half P as {row: (row node, [slot per column], flipped)}, and the row count of one half.
+def placement():
+    """{(row, column): group name} of half P.
 
-    The P rows come in pairs of neighbours, alternating with the N pairs. The
-    lower row of a pair is flipped, so the two strips of a pair face each other
-    and a P strip never lies beside an N strip. A couple is one row of each of
-    two pairs, chosen so that its mean height is that of all P rows. A quad is a
-    mirrored pair of slots in both rows of a couple, so a group of quads is
-    centred in x and balanced in y. Groups that are not whole quads leave pairs
-    and single slots, which take the innermost quads.
+    The H groups fill quads, a mirrored pair of columns in both rows of a
+    couple, one row of each TOP pair. H1 takes the centre column of one
+    couple, H0 the other. Ca1 sits in the X1 row next to the TOP pair, under
+    three dummies of the TOP row that its jumpers cross, and over Cd2 and two
+    dummies, so that no M bit faces a TOP plate. Ca2 sits in the X2 row next
+    to the X1 pair.
     """
-    order = ("X1", "X2", "TOP")
-    groups = groups_by_node()
-    if set(groups) != set(order):
-        raise ValueError(f"row nodes {sorted(groups)} are not {order}")
-    leftovers, whole, couples_of = {}, {}, {}
-    for top in order:
-        singles = [group[-1] for group in groups[top] if len(group) % 2]
-        if len(singles) % 2:
-            singles.append(dummy())
-        pairs = [(singles[k], singles[k + 1]) for k in range(0, len(singles), 2)]
-        pairs += [(group[0], group[0]) for group in groups[top] if len(group) // 2 % 2]
-        leftovers[top] = pairs
-        whole[top] = [group for group in groups[top] if len(group) >= 4]
-        quads = math.ceil(len(pairs) / 2) + sum(len(group) // 4 for group in whole[top])
-        couples_of[top] = math.ceil(quads / (COLUMNS // 2))
-    couples_of["TOP"] += sum(couples_of.values()) % 2
-    half_rows = 2 * sum(couples_of.values())
-
-    # row pairs by distance from the centre: just above, below, above ...
-    base = half_rows
-    pairs = [(base + 2 * j, base + 2 * j + 1) if j % 2 == 0 else (base - 2 * j - 2, base - 2 * j - 1)
-             for j in range(half_rows // 2)]
-    couples = []
-    for j in range(0, len(pairs), 2):
-        couples += [(pairs[j][0], pairs[j + 1][1]), (pairs[j][1], pairs[j + 1][0])]
-    flipped = {pair[0] for pair in pairs}
-
-    plan = {}
-    start = 0
-    for top in order:
-        mine = couples[start:start + couples_of[top]]
-        start += couples_of[top]
-        quads = [(level, mine[(k + level) % len(mine)])
-                 for level in range(COLUMNS // 2) for k in range(len(mine))]
-        spots = [(row, level) for level, couple in quads for row in couple]
-        rows = [row for couple in mine for row in couple]
-        grid = {row: [dummy()] * COLUMNS for row in rows}
-
-        def put(spot, first, second):
-            row, level = spot
-            grid[row][COLUMNS // 2 - 1 - level], grid[row][COLUMNS // 2 + level] = first, second
-
-        for spot, pair in zip(spots, leftovers[top]):
-            put(spot, *pair)
-        used = math.ceil(len(leftovers[top]) / 2)
-        for (level, couple), slot in spread(quads[used:], whole[top]).items():
+    centre = COLUMNS // 2
+    spots = {
+        (0, centre): "H1", (13, centre): "H1", (1, centre): "H0",
+        (1, centre - 1): "dummy", (1, centre + 1): "dummy",
+        (12, centre - 1): "dummy", (12, centre): "dummy", (12, centre + 1): "dummy",
+        # X1 pair, rows 10 and 11
+        (11, centre - 1): "CA1", (11, centre): "CA1", (11, centre + 1): "CA1",
+        (10, centre - 2): "M1", (10, centre + 2): "M1", (10, centre - 3): "M0", (10, centre): "CD2",
+        # X2 pair, rows 8 and 9
+        (9, centre - 2): "CA2", (9, centre - 1): "CA2", (9, centre + 1): "CA2", (9, centre + 2): "CA2",
+        (8, centre): "L1", (9, centre): "L1", (8, centre - 1): "L0", (8, centre + 1): "CAL",
+        (8, centre - 3): "CD3", (8, centre - 2): "CD3", (8, centre + 2): "CD3", (8, centre + 3): "CD3",
+    }
+    # each group's quads are shared between the couples, so that no group keeps to two rows
+    couples = [(0, 13), (1, 12)]
+    quads = {couple: [level for level in range(1, centre + 1) if (couple[1], centre - level) not in spots]
+             for couple in couples}
+    groups = [(name, count // 4) for name, count, top, _, _ in UNIT_GROUPS if top == "TOP" and count >= 4]
+    shares = {couple: [] for couple in couples}
+    room = {couple: len(levels) for couple, levels in quads.items()}
+    for name, count in groups:
+        roomier = max(couples, key=lambda couple: room[couple])
+        for couple in couples:
+            part = count // 2 + (count % 2 if couple == roomier else 0)
+            if part:
+                shares[couple].append((name, 4 * part))
+                room[couple] -= part
+    for couple in couples:
+        for level, name in spread(quads[couple], shares[couple]).items():
             for row in couple:
-                put((row, level), slot, slot)
-        for row in rows:
-            plan[row] = (top, grid[row], row in flipped)
-    return plan, half_rows
+                spots[(row, centre - level)] = spots[(row, centre + level)] = name
+    return spots
 
 
-def row_y(row, half_rows):
-    return (row - (2 * half_rows - 1) / 2) * PITCH_Y
+def floor_plan():
+    """Rows of half P as {row: (row node, [slot per column], flipped)}.
+
+    The lower row of a pair is flipped, so that the two rows of a pair face
+    each other under their strip and a row turns its back to every other pair.
+    """
+    spots = placement()
+    groups = {name: (count, top, bottom) for name, count, top, bottom, _ in UNIT_GROUPS}
+    found = {}
+    for name in spots.values():
+        found[name] = found.get(name, 0) + 1
+    for name, (count, _, _) in groups.items():
+        if found.get(name, 0) != count:
+            raise ValueError(f"{name} has {found.get(name, 0)} slots, {count} units")
+    plan = {}
+    for row in half_rows():
+        row_node = PAIR_NODES[pair_of(row)]
+        slots = []
+        for column in range(COLUMNS):
+            name = spots.get((row, column), "dummy")
+            if name == "dummy":
+                slots.append(dummy())
+                continue
+            _, top, bottom = groups[name]
+            if row_node not in (top, bottom):
+                raise ValueError(f"{name} in a {row_node} row")
+            slots.append(Slot(name, top, bottom, row_node))
+        plan[row] = (row_node, slots, row % 2 == 0)
+    return plan
+
+
+def centroids():
+    """{group: (row, column)} mean place of each group of half P."""
+    sums = {}
+    for (row, column), name in placement().items():
+        entry = sums.setdefault(name, [0, 0.0, 0.0])
+        entry[0] += 1
+        entry[1] += row
+        entry[2] += column
+    return {name: (rows / count, columns / count) for name, (count, rows, columns) in sums.items()}
+
+
+def row_y(row):
+    return (row - (UNIT_ROWS - 1) / 2) * PITCH_Y
 
 
 def column_x(column):
     return (column - (COLUMNS - 1) / 2) * PITCH_X
+
+
+# ==============================================================================
+# Trim banks
+# ==============================================================================
+
+def cluster_shape(cells):
+    """Columns and rows of a bank bit's cluster, as square as the count allows."""
+    across = 2 ** math.ceil(math.log2(cells) / 2)
+    return across, cells // across
+
+
+def bank_clusters(size):
+    """(bit, columns, rows, width, height) of each bit of a bank, bit 0 first."""
+    found = []
+    for bit in range(5):
+        columns, rows = cluster_shape(1 << bit)
+        width = columns * size + (columns - 1) * MIM_M5 + 2 * MIM_M5
+        height = rows * size + (rows - 1) * MIM_M5 + 2 * MIM_M5
+        found.append((bit, columns, rows, width, height))
+    return found
 
 
 # ==============================================================================
@@ -235,7 +292,8 @@ class Canvas:
     """Shapes of one half; half N is turned by 180 degrees about the origin.
 
     Row shapes are given as offsets from the row centre, and a flipped row
-    mirrors them, so that two rows of a pair face each other with their strips.
+    mirrors them, so that the two rows of a pair face each other with their
+    top-plate vias.
     """
 
     def __init__(self, layout, cell, half):
@@ -280,13 +338,11 @@ class Canvas:
 
 
 def draw_slot(canvas, slot, x, tracks):
-    """Draw one slot of the current row; returns the x of its TopVia2 for a bridge, else None."""
-    size = slot.size
-    left, bottom = x - UNIT_SIDE / 2, -UNIT_SIDE / 2
-    mims = [left + k * (size + MIM_M5) for k in range(slot.cells)]
-    right = mims[-1] + size
-    for mx in mims:
-        canvas.rbox("MIM", mx, bottom, mx + size, bottom + size)
+    """Draw one slot of the current row; returns the x of a bridge's jumper, else None."""
+    size = UNIT_SIDE
+    left, bottom = x - size / 2, -size / 2
+    right = left + size
+    canvas.rbox("MIM", left, bottom, right, bottom + size)
     canvas.rbox("Metal5", left - MIM_M5, bottom - MIM_M5, right + MIM_M5, bottom + size + MIM_M5)
     wide = slot.dummy or slot.bridge
     tab_end = right + TAB_VIA + (VIA_TOP if wide else VIA4) + 0.1
@@ -311,18 +367,16 @@ def draw_slot(canvas, slot, x, tracks):
         canvas.rbox("TopMetal1", pad[0], UPPER[0], pad[1], UPPER[1])
     else:
         vy = bottom + VIA_MIM
-        for mx in mims:
-            count = max(1, int((size - 2 * VIA_MIM + VIA_SPACE) // (VIA_TOP + VIA_SPACE)))
-            span = count * VIA_TOP + (count - 1) * VIA_SPACE
-            start = mx + round((size - span) / 2 / 0.005) * 0.005
-            for k in range(count):
-                vx = start + k * (VIA_TOP + VIA_SPACE)
-                canvas.rbox("Vmim", vx, vy, vx + VIA_TOP, vy + VIA_TOP)
+        count = max(1, int((size - 2 * VIA_MIM + VIA_SPACE) // (VIA_TOP + VIA_SPACE)))
+        span = count * VIA_TOP + (count - 1) * VIA_SPACE
+        start = left + round((size - span) / 2 / 0.005) * 0.005
+        for k in range(count):
+            vx = start + k * (VIA_TOP + VIA_SPACE)
+            canvas.rbox("Vmim", vx, vy, vx + VIA_TOP, vy + VIA_TOP)
 
     # bottom plate of a bridge: TopVia1 in the tab, to the strip or to its own pad
     if slot.bridge == "down":
-        middle = (STRIP[0] + STRIP[1]) / 2
-        canvas.rbox("TopVia1", via_x, middle - VIA_TOP / 2, via_x + VIA_TOP, middle + VIA_TOP / 2)
+        canvas.rbox("TopVia1", via_x, STRIP_TV1 - VIA_TOP / 2, via_x + VIA_TOP, STRIP_TV1 + VIA_TOP / 2)
         canvas.rsquare("TopVia2", x, pad_middle, TV2)
         return x
     if slot.bridge == "up":
@@ -334,7 +388,7 @@ def draw_slot(canvas, slot, x, tracks):
 
 
 def row_tracks(slots, top):
-    """Track offset of every bottom-plate line of a row, VSSA lowest."""
+    """Track offset of every bottom-plate line of a row, from the row's back towards its strip."""
     nets = []
     for slot in slots:
         if slot.bottom not in nets and slot.bottom not in FLOATING and slot.bottom != "VSSA":
@@ -342,104 +396,232 @@ def row_tracks(slots, top):
     if len(nets) + 1 > len(TRACK_SLOTS):
         raise ValueError(f"a {top} row needs {len(nets) + 1} bottom-plate tracks, {len(TRACK_SLOTS)} fit")
     tracks = {net: TRACK_SLOTS[k] for k, net in enumerate(nets)}
-    tracks["VSSA"] = TRACK_SLOTS[-1]
+    # VSSA runs next on the strip's side, where it keeps the strip's fringe off the bit lines
+    tracks["VSSA"] = TRACK_SLOTS[len(nets)]
     return tracks
 
 
-def draw_half(canvas, plan, half_rows):
-    trunks = ["VSSA"] + [name.replace("_P", "{h}") for name in ports()
-                         if name.startswith("B") and "_P" in name]
+class Frame:
+    """x places of half P's side of the array, and the extent of its banks."""
 
-    ring_right = column_x(COLUMNS) + PITCH_X / 2
-    trunk_x0 = ring_right + RING_GAP + 0.5
-    trunk_x = {net: trunk_x0 + k * TRUNK_PITCH for k, net in enumerate(trunks)}
-    shield = (ring_right + RING_GAP, trunk_x0 + len(trunks) * TRUNK_PITCH)
-    spine_x0 = shield[1] + SHIELD_GAP + SPINE_WIDTH / 2
-    spine_x = {net: spine_x0 + k * SPINE_PITCH for k, net in enumerate(SPINES)}
-    # a bridge line to an outer spine drops to TopMetal1 before the first one
-    drop_x = spine_x0 - SPINE_WIDTH / 2 - TM2_SPACE - PAD / 2
+    def __init__(self, trunks):
+        self.ring_right = column_x(COLUMNS) + PITCH_X / 2
+        self.trunk_x0 = self.ring_right + RING_GAP + 0.5
+        self.trunk_x = {net: self.trunk_x0 + k * TRUNK_PITCH for k, net in enumerate(trunks)}
+        self.shield = (self.ring_right + RING_GAP, self.trunk_x0 + len(trunks) * TRUNK_PITCH)
+        self.top_x = self.shield[1] + SHIELD_GAP + SPINE_WIDTH / 2
+        widest = max(width for _, _, _, size, _ in BANKS
+                     for _, _, _, width, _ in bank_clusters(side(size)))
+        # the TOP spine stays out of the banks' halo
+        self.edge = self.top_x + SPINE_WIDTH / 2 + HALO + 1.0 + widest
+        self.spine_x = self.edge - SPINE_WIDTH / 2
+        ring_y = row_y(-1)
+        self.pin_y = ring_y - PITCH_Y / 2 - 1.5
 
-    bottom_ring = -1
-    ring_y = row_y(bottom_ring, half_rows)
-    pin_y = ring_y - PITCH_Y / 2 - 1.5
-    reach = {net: [] for net in trunks + list(SPINES)}
-    reach["VSSA"].append(-(ring_y + TRACK_SLOTS[-1]))   # the other half's ring track
 
+def draw_rows(canvas, plan, frame):
+    """Units, dummy ring and tracks of one half.
+
+    Returns the trunks' reach, each row's span of units on its strip, and the bridges' jumpers.
+    """
+    reach = {net: [] for net in frame.trunk_x}
+    strips = {}
+    jumpers = []
     rows = dict(plan)
-    rows[bottom_ring] = ("", [dummy() for _ in range(COLUMNS)], False)
+    rows[-1] = ("", [dummy() for _ in range(COLUMNS)], False)
     for row, (top, slots, flipped) in sorted(rows.items()):
-        canvas.row(row_y(row, half_rows), flipped)
+        canvas.row(row_y(row), flipped)
         full = [dummy()] + slots + [dummy()]
         tracks = row_tracks(full, top)
-        first, bridges = {}, []
+        first, users = {}, []
         for column, slot in zip(range(-1, COLUMNS + 1), full):
             x = column_x(column)
             via = draw_slot(canvas, slot, x, tracks)
             if via is not None:
-                bridges.append((via, slot.line))
-            right = x - UNIT_SIDE / 2 + (slot.cells - 1) * (slot.size + MIM_M5) + slot.size
+                jumpers.append((row, via, slot.jump))
+            if slot.top == top or slot.bridge == "down":
+                users.append(x)
+            right = x - UNIT_SIDE / 2 + UNIT_SIDE
             first.setdefault(slot.bottom, right + TAB_VIA - 0.05)
 
         # bottom-plate tracks on Metal4 to their trunks
         for net, offset in tracks.items():
             start = first[net]
-            if net == "VSSA" and row == bottom_ring:
-                start = -trunk_x["VSSA"] - TRUNK_WIDTH / 2
-                canvas.rsquare("Via3", -trunk_x["VSSA"], offset, VIA4)
-            end = trunk_x[net]
+            if net == "VSSA" and row == -1:
+                start = -frame.trunk_x["VSSA"] - TRUNK_WIDTH / 2
+                canvas.rsquare("Via3", -frame.trunk_x["VSSA"], offset, VIA4)
+            end = frame.trunk_x[net]
             canvas.rbox("Metal4", start, offset - TRACK_WIDTH / 2, end + TRUNK_WIDTH / 2, offset + TRACK_WIDTH / 2)
             canvas.rsquare("Via3", end, offset, VIA4)
             reach[net].append(canvas.y(offset))
-        canvas.rsquare("Via4", trunk_x["VSSA"], tracks["VSSA"], VIA4)
-
-        # top plates: one strip a row on TopMetal1, over the shield to its spine
+        canvas.rsquare("Via4", frame.trunk_x["VSSA"], tracks["VSSA"], VIA4)
         if top:
-            canvas.rbox("TopMetal1", column_x(0) - UNIT_SIDE / 2 - 0.06, STRIP[0], spine_x[top], STRIP[1])
-            canvas.rbox("TopMetal1", spine_x[top] - PAD / 2, STRIP_PAD[0], spine_x[top] + PAD / 2, STRIP_PAD[1])
-            mid = (STRIP_PAD[0] + STRIP_PAD[1]) / 2
-            canvas.rsquare("TopVia2", spine_x[top], mid, TV2)
-            reach[top].append(canvas.y(mid))
+            strips[row] = (min(users) - UNIT_SIDE / 2, max(users) + UNIT_SIDE / 2)
+    return reach, strips, jumpers
 
-        # bridges: one line a row on TopMetal2 to the spine of the other node
-        if bridges:
-            line = {net for _, net in bridges}
-            if len(line) != 1:
-                raise ValueError(f"row {row} has bridges to {sorted(line)}, one spine a row fits")
-            line = line.pop()
-            start = min(via for via, _ in bridges) - PAD / 2
-            mid = (LINE[0] + LINE[1]) / 2
-            if line == SPINES[0]:
-                canvas.rbox("TopMetal2", start, LINE[0], spine_x[line], LINE[1])
-            else:
-                canvas.rbox("TopMetal2", start, LINE[0], drop_x + PAD / 2, LINE[1])
-                canvas.rsquare("TopVia2", drop_x, mid, TV2)
-                canvas.rbox("TopMetal1", drop_x - PAD / 2, UPPER[0], spine_x[line] + PAD / 2, UPPER[1])
-                canvas.rsquare("TopVia2", spine_x[line], mid, TV2)
-            reach[line].append(canvas.y(mid))
+
+def pair_middle(pair):
+    return row_y(2 * pair) + PITCH_Y / 2
+
+
+def draw_strips(canvas, strips, jumpers, frame):
+    """One strip a pair over the Vmims of both rows, and on TopMetal2 from its right end to the spine.
+
+    Returns {node: [y of each pair's line to its spine]}.
+    """
+    landing = {node: [] for node in FLOATING}
+    lands = {}
+    for row, x, target in jumpers:
+        step = 1 if PAIR_NODES.get(pair_of(row + 1)) == target else -1
+        if PAIR_NODES.get(pair_of(row + step)) != target or (row % 2 == 0) != (step < 0):
+            raise ValueError(f"the bridge at row {row} does not face a {target} pair with its back")
+        lands.setdefault(pair_of(row + step), []).append(x)
+        canvas.row(row_y(row), row % 2 == 0)
+        start = canvas.y((UPPER[0] + UPPER[1]) / 2)
+        # land on the near side of the strip, clear of the far row's units
+        stop = pair_middle(pair_of(row + step)) - step * (STRIP - TV2 / 2 - 0.5)
+        canvas.box("TopMetal2", x - JUMPER / 2, min(start, stop) - TV2 / 2 - 0.5,
+                   x + JUMPER / 2, max(start, stop) + TV2 / 2 + 0.5)
+        canvas.square("TopVia2", x, stop, TV2)
+
+    for pair, top in PAIR_NODES.items():
+        ends = [strips[2 * pair], strips[2 * pair + 1]]
+        xs = lands.get(pair, [])
+        # half the space between two units beyond the outer ones, so that they see what inner ones see
+        start = min([low for low, _ in ends] + [x - PAD / 2 for x in xs]) - STRIP_END
+        runs = max([high for _, high in ends] + [x + PAD / 2 for x in xs]) + STRIP_END
+        if top == "TOP":
+            runs += PAD
+        middle = pair_middle(pair)
+        canvas.box("TopMetal1", start, middle - STRIP, runs, middle + STRIP)
+
+        # on TopMetal2 from the strip's right end, or from a jumper that lands near it
+        line = (middle - JUMPER / 2, middle + JUMPER / 2)
+        if xs and max(xs) + JUMPER / 2 + JUMPER > runs - PAD:
+            start = max(xs) - JUMPER / 2
+        else:
+            canvas.square("TopVia2", runs - PAD / 2, middle, TV2)
+            start = runs - PAD
+        if top == "TOP":
+            canvas.box("TopMetal2", start, line[0], frame.top_x, line[1])
+        else:
+            # under the TOP spine on TopMetal1, then on to the node's spine on the edge
+            before = frame.top_x - SPINE_WIDTH / 2 - JUMPER
+            after = frame.top_x + SPINE_WIDTH / 2 + JUMPER
+            canvas.box("TopMetal2", start, line[0], before, line[1])
+            canvas.box("TopMetal1", before - PAD, middle - PAD / 2, after + PAD, middle + PAD / 2)
+            canvas.square("TopVia2", before - PAD / 2, middle, TV2)
+            canvas.square("TopVia2", after + PAD / 2, middle, TV2)
+            canvas.box("TopMetal2", after, line[0], frame.edge, line[1])
+        landing[top].append(middle)
+    return landing
+
+
+def draw_gap_lines(canvas, frame):
+    """Grounded Metal5 line in every gap where two pairs turn their backs, ring rows included.
+
+    The lines run from shield to shield; the turned half draws the same lines again.
+    """
+    for row in range(0, UNIT_ROWS + 1, 2):
+        y = row_y(row) - PITCH_Y / 2
+        canvas.box("Metal5", -frame.shield[0] - 0.5, y - GAP_LINE / 2, frame.shield[0] + 0.5, y + GAP_LINE / 2)
+
+
+def draw_bank(canvas, bottom, size, frame, start, direction):
+    """Clusters of one bank on the array edge, stacked from start in direction (+1 up, -1 down).
+
+    Returns the span of y that the bank's node spine must cover.
+    """
+    y = start
+    spans = []
+    for bit, columns, rows, width, height in bank_clusters(size):
+        low = y if direction > 0 else y - height
+        high = low + height
+        left = frame.edge - width
+        canvas.box("Metal5", left, low, frame.edge, high)
+        for column in range(columns):
+            for row in range(rows):
+                mx = left + MIM_M5 + column * (size + MIM_M5)
+                my = low + MIM_M5 + row * (size + MIM_M5)
+                canvas.box("MIM", mx, my, mx + size, my + size)
+                count = max(1, int((size - 2 * VIA_MIM + VIA_SPACE) // (VIA_TOP + VIA_SPACE)))
+                span = count * VIA_TOP + (count - 1) * VIA_SPACE
+                offset = snap((size - span) / 2)
+                for kx in range(count):
+                    for ky in range(count):
+                        vx = mx + offset + kx * (VIA_TOP + VIA_SPACE)
+                        vy = my + offset + ky * (VIA_TOP + VIA_SPACE)
+                        canvas.box("Vmim", vx, vy, vx + VIA_TOP, vy + VIA_TOP)
+        # top plates: TopMetal1 over the cells, under the node spine on the edge
+        middle = snap((low + high) / 2)
+        cover = 2 * snap(max(high - low - 2 * MIM_M5, PAD + 0.2) / 2)
+        canvas.box("TopMetal1", left + MIM_M5, middle - cover / 2, frame.edge, middle + cover / 2)
+        canvas.square("TopVia2", frame.spine_x, middle, TV2)
+        # bottom plate: the cluster's own Metal5 on the edge is its pin
+        net = canvas.net(f"{bottom}{bit}")
+        canvas.box("Metal5.pin", frame.edge - 0.4, middle - 0.4, frame.edge, middle + 0.4)
+        canvas.label("Metal5", net, frame.edge - 0.2, middle)
+        spans.append((low, high))
+        y = high + BANK_GAP if direction > 0 else low - BANK_GAP
+    return min(low for low, _ in spans), max(high for _, high in spans)
+
+
+def draw_half(canvas, plan):
+    trunks = ["VSSA"] + [name.replace("_P", "{h}") for name in ports()
+                         if name.startswith("B") and "_P" in name and not name.startswith("BT")]
+    frame = Frame(trunks)
+    reach, strips, jumpers = draw_rows(canvas, plan, frame)
+    landing = draw_strips(canvas, strips, jumpers, frame)
+    draw_gap_lines(canvas, frame)
 
     # trunks down to the pins below the ring; VSSA also reaches the other half's ring track
-    for net in trunks:
-        x = trunk_x[net]
-        canvas.box("Metal3", x - TRUNK_WIDTH / 2, pin_y, x + TRUNK_WIDTH / 2, max(reach[net]) + 0.2)
-        canvas.box("Metal3.pin", x - TRUNK_WIDTH / 2, pin_y, x + TRUNK_WIDTH / 2, pin_y + 0.6)
-        canvas.label("Metal3", canvas.net(net), x, pin_y + 0.3)
-    canvas.box("Metal5", shield[0], pin_y + 1.0, shield[1], -(pin_y + 1.0))
+    reach["VSSA"].append(-(row_y(-1) + row_tracks([dummy()], "")["VSSA"]))
+    for net, x in frame.trunk_x.items():
+        canvas.box("Metal3", x - TRUNK_WIDTH / 2, frame.pin_y, x + TRUNK_WIDTH / 2, max(reach[net]) + 0.2)
+        canvas.box("Metal3.pin", x - TRUNK_WIDTH / 2, frame.pin_y, x + TRUNK_WIDTH / 2, frame.pin_y + 0.6)
+        canvas.label("Metal3", canvas.net(net), x, frame.pin_y + 0.3)
+    canvas.box("Metal5", frame.shield[0], frame.pin_y + 1.0, frame.shield[1], -(frame.pin_y + 1.0))
 
-    for net in SPINES:
-        x = spine_x[net]
-        low, high = min(reach[net]) - PAD / 2, max(reach[net]) + PAD / 2
+    # substrate tie under the VSSA trunk, so that the extraction grounds the substrate
+    x, y = frame.trunk_x["VSSA"], frame.pin_y + 2.0
+    canvas.square("Activ", x, y, TIE)
+    canvas.square("pSD", x, y, TIE + 0.36)
+    canvas.square("Cont", x, y, 0.16)
+    canvas.square("Metal1", x, y, TIE)
+    canvas.square("Via1", x, y, VIA4)
+    canvas.square("Metal2", x, y, TIE)
+    canvas.square("Via2", x, y, VIA4)
+
+    # TOP spine, its pin below the ring
+    x = frame.top_x
+    low, high = frame.pin_y, max(landing["TOP"]) + JUMPER / 2
+    canvas.box("TopMetal2", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
+    canvas.box("TopMetal2.pin", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, low + SPINE_WIDTH)
+    canvas.label("TopMetal2", canvas.net("TOP"), x, low + SPINE_WIDTH / 2)
+
+    # banks on the edge: H-M above the X1 pair, M-L below the X2 pair, each under its node's spine
+    for _, top, bottom, size, _ in BANKS:
+        line = landing[top][0]
+        if top == "X1":
+            low, high = draw_bank(canvas, bottom, side(size), frame, line + JUMPER / 2 + 1.64, +1)
+            low = line - JUMPER / 2
+        else:
+            low, high = draw_bank(canvas, bottom, side(size), frame, line - JUMPER / 2 - 1.64, -1)
+            high = line + JUMPER / 2
+        x = frame.spine_x
         canvas.box("TopMetal2", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
-        canvas.box("TopMetal2.pin", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, low + SPINE_WIDTH)
-        canvas.label("TopMetal2", canvas.net(net), x, low + SPINE_WIDTH / 2)
+        pin = (high - SPINE_WIDTH, high) if top == "X1" else (low, low + SPINE_WIDTH)
+        canvas.box("TopMetal2.pin", x - SPINE_WIDTH / 2, pin[0], x + SPINE_WIDTH / 2, pin[1])
+        canvas.label("TopMetal2", canvas.net(top), x, (pin[0] + pin[1]) / 2)
 
 
 def build(path=OUTPUT):
-    plan, half_rows = floor_plan()
+    plan = floor_plan()
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(CELL)
     for half in ("P", "N"):
-        draw_half(Canvas(layout, cell, half), plan, half_rows)
+        draw_half(Canvas(layout, cell, half), plan)
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
