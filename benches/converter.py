@@ -8,6 +8,7 @@ Reset with +0.5 V at the input, start-up calibration, the DAC held at the
 boundary codes with the calibrated and the mid-code trims, then eight DC levels
 converted with the calibrated trims. Prints the converter figures.
 """
+import os
 import pathlib
 import sys
 import time
@@ -19,7 +20,7 @@ import harness  # noqa: E402
 import seqlog  # noqa: E402
 import modelcheck  # noqa: E402
 
-DC_LEVELS = [-0.9, -0.6, -0.3, -0.05, 0.05, 0.3, 0.6, 0.9]
+DC_LEVELS = [-0.99, -0.6, -0.3, -0.05, 0.05, 0.3, 0.6, 0.99]
 RESET_LEVEL = 0.5
 HOLD_CODES = [0, 3, 4, 15, 16, 1023]
 TIMEOUT_S = 25 * 60
@@ -33,6 +34,29 @@ def boundary_steps(hold_volts):
     step_ml = (hold_volts[3] - hold_volts[4]) / lsb - 1
     step_hm = (hold_volts[15] - hold_volts[16]) / lsb - 1
     return step_hm, step_ml
+
+
+def input_span(pins, codes):
+    """Differential input span of 1024 codes, V, from a straight-line fit of code against pin voltage."""
+    pins = np.asarray(pins, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if pins.shape != codes.shape or pins.size < 3:
+        raise RuntimeError(f"span fit needs matching levels and codes, got {pins.size} and {codes.size}")
+    if np.ptp(pins) <= 0:
+        raise RuntimeError("span fit needs distinct input levels")
+    slope = np.polyfit(pins, codes, 1)[0]
+    if slope <= 0:
+        raise RuntimeError(f"codes do not rise with the input (slope {slope:.4g} codes/V)")
+    return 1024 / slope
+
+
+def top_extremes(waves, start_s, vdd):
+    """Lowest TOP voltage and the highest one above VDDA, both halves, from start_s on."""
+    after = waves["time"] >= start_s
+    if after.sum() < 2:
+        raise RuntimeError(f"no waveform after {start_s} s")
+    tops = [waves[f"v(xcore.top_{half})"][after] for half in ("p", "n")]
+    return float(min(top.min() for top in tops)), float(max(top.max() for top in tops) - vdd)
 
 
 def main():
@@ -84,16 +108,26 @@ def main():
                for number in numbers]
     codes = [log.douts[number][0] for number in numbers]
 
+    # pin voltages just before the sampling switch opens
+    pins = [harness.value_at(waves, "v(VINP)", (log.start_ns(number) + harness.OPEN_NS) * 1e-9)
+            - harness.value_at(waves, "v(VINN)", (log.start_ns(number) + harness.OPEN_NS) * 1e-9)
+            for number in numbers]
+    figures["span_v"] = input_span(pins, codes)
+
+    # The model holds the nominal capacitances. A mismatch sample draws its own,
+    # so there the model's optimum and codes are not that sample's and are left out.
+    mismatch_sample = bool(os.environ.get("SIGNOFF_SEED", ""))
     model = modelcheck.Comparison(netlist, matrices, harness.env_cap(), island)
     prediction = model.predict(log.trim_hm, log.trim_ml, sampled)
-    figures["trim_hm_code_error"] = abs(log.trim_hm - prediction.optimum_hm)
-    figures["trim_ml_code_error"] = abs(log.trim_ml - prediction.optimum_ml)
-    figures["model_agreement_lsb"] = max(
-        abs(prediction.step_hm_trimmed - steps["trimmed"][0]),
-        abs(prediction.step_ml_trimmed - steps["trimmed"][1]),
-        abs(prediction.step_hm_mid - steps["untrimmed"][0]),
-        abs(prediction.step_ml_mid - steps["untrimmed"][1]))
-    figures["dc_code_error_lsb"] = max(abs(a - b) for a, b in zip(codes, prediction.codes))
+    if not mismatch_sample:
+        figures["trim_hm_code_error"] = abs(log.trim_hm - prediction.optimum_hm)
+        figures["trim_ml_code_error"] = abs(log.trim_ml - prediction.optimum_ml)
+        figures["model_agreement_lsb"] = max(
+            abs(prediction.step_hm_trimmed - steps["trimmed"][0]),
+            abs(prediction.step_ml_trimmed - steps["trimmed"][1]),
+            abs(prediction.step_hm_mid - steps["untrimmed"][0]),
+            abs(prediction.step_ml_mid - steps["untrimmed"][1]))
+        figures["dc_code_error_lsb"] = max(abs(a - b) for a, b in zip(codes, prediction.codes))
 
     window = (log.start_ns(numbers[0]) * 1e-9, (log.start_ns(numbers[-1]) + 16 * harness.PERIOD_NS) * 1e-9)
     current = -(harness.average(waves, "i(VDDA)", *window) + harness.average(waves, "i(VREFSRC)", *window))
@@ -108,17 +142,23 @@ def main():
     figures["x_switch_max_v"] = float(max(across))
     figures["x_node_max_v"] = float(max(np.max(waves[f"v(xcore.{node}_{half})"][after_cal])
                                         for half in ("p", "n") for node in ("x1", "x2")))
+    figures["x_node_min_v"] = float(min(np.min(waves[f"v(xcore.{node}_{half})"][after_cal])
+                                        for half in ("p", "n") for node in ("x1", "x2")))
+    figures["top_min_v"], figures["top_over_vdda_v"] = top_extremes(waves, log.cal_done_ns * 1e-9, vdd)
     figures["analysis_s"] = elapsed
     figures["bench_s"] = time.time() - started
 
     with open(work / "converter_detail.txt", "w") as detail:
         detail.write(f"trims os {log.trim_os} hm {log.trim_hm} ml {log.trim_ml} error {log.cal_error}\n")
-        detail.write(f"optimum hm {prediction.optimum_hm} ml {prediction.optimum_ml}\n")
+        if mismatch_sample:
+            detail.write("optimum none: mismatch sample, the model holds the nominal capacitances\n")
+        else:
+            detail.write(f"optimum hm {prediction.optimum_hm} ml {prediction.optimum_ml}\n")
         detail.write(f"steps trimmed {steps['trimmed']} untrimmed {steps['untrimmed']}\n")
         detail.write(f"model trimmed {prediction.step_hm_trimmed} {prediction.step_ml_trimmed} "
                      f"mid {prediction.step_hm_mid} {prediction.step_ml_mid}\n")
-        for level, volts, code, expected in zip(DC_LEVELS, sampled, codes, prediction.codes):
-            detail.write(f"level {level:+.3f} sampled {volts:+.6f} code {code} model {expected}\n")
+        for level, pin, volts, code, expected in zip(DC_LEVELS, pins, sampled, codes, prediction.codes):
+            detail.write(f"level {level:+.3f} pins {pin:+.6f} sampled {volts:+.6f} code {code} model {expected}\n")
     for level, code, expected in zip(DC_LEVELS, codes, prediction.codes):
         print(f"# level {level:+.2f} V: code {code}, model {expected}", file=sys.stderr)
     for name, value in figures.items():

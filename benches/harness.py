@@ -14,8 +14,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "sar_core.spice"
 PERIOD_NS = 62.5
 RESET_NS = 100.0
-# held top-plate difference: after the sampling switch opens, before the DAC moves
+# held top-plate difference: after the sampling switch opens and the scaling
+# plates are back on their drivers, before the DAC moves
 HELD_NS = 4 * PERIOD_NS + 30.0
+# pin voltage: just before the sampling switch opens
+OPEN_NS = 4 * PERIOD_NS - 2.0
 VCM = 0.6
 
 # ==============================================================================
@@ -54,12 +57,18 @@ class Run:
         self.started = time.time()
 
     def node_loads(self):
-        """Capacitance matrices at three trim codes, and the nodes' non-linear charge over the input range."""
+        """Capacitance matrices at three trim codes, and the nodes' non-linear charge over the input range.
+
+        The held sample sits at VCM times the share of the input that TOP keeps,
+        so the non-linear charge is taken about that level.
+        """
+        import modelcheck
         import nodecap
         folder = self.work / "nodecap"
         matrices = nodecap.measure(folder, self.header, self.netlist, str(CORE), self.vdd)
-        island = nodecap.island_charge(nodecap.measure_levels(folder, self.header, self.netlist, str(CORE), self.vdd))
-        return matrices, island
+        common = VCM * modelcheck.Comparison(self.netlist, matrices, env_cap()).analysis.scale
+        levels = nodecap.measure_levels(folder, self.header, self.netlist, str(CORE), self.vdd, common=common)
+        return matrices, nodecap.island_charge(levels)
 
 
 def env_cap():

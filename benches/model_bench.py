@@ -15,7 +15,8 @@ import numpy as np  # noqa: E402
 
 from colsplit import (Comparator, MismatchResult, Parasitics, analyse,  # noqa: E402
                       cap_corner, clip_margin_db, code_error_table, mismatch_study,
-                      read_array, unit_size_sweep)
+                      read_array, tie_noise, top_capacitance, unit_size_sweep)
+import cmpnoise  # noqa: E402
 import modelcheck  # noqa: E402
 import nodecap  # noqa: E402
 from harness import CORE  # noqa: E402
@@ -27,7 +28,7 @@ DRAWS          = 500
 DRAW_SEED      = 1
 POWERUPS       = 20
 OFFSET_SIGMA   = 0.2e-3     # V, residual after the offset trim
-NOISE_RMS      = 0.25e-3    # V, one decision
+VCM            = 0.6        # V, input common mode and calibration tie
 VOTED_BITS     = 2
 VOTES          = 3
 UNIT_SIDES     = (3.0, 4.0, 5.1, 6.0)
@@ -66,8 +67,39 @@ def parasitics(array, unit):
     return chosen
 
 
-def calibration(array, nodes, vref, seed, lsb, voted_bits):
-    comparator = Comparator(NOISE_RMS / lsb, voted_bits, VOTES)
+def comparator_noise(scale):
+    """Comparator noise of one decision in conversion and in calibration, V, estimates from .noise.
+
+    Conversions see the held common mode, VCM times the share of the input that
+    TOP keeps; calibration sees the ties' VCM, with the comparator's calibration
+    mode on where it has one. COLSPLIT_NOISE_UV="conversion,calibration" stands
+    in for the simulation in the bench's own tests.
+    """
+    given = os.environ.get("COLSPLIT_NOISE_UV", "")
+    if given:
+        try:
+            conversion, calibrating = (float(part) * 1e-6 for part in given.split(","))
+        except ValueError:
+            raise RuntimeError(f"COLSPLIT_NOISE_UV must be two numbers in uV, got '{given}'") from None
+        if not (0 < conversion < 1e-2 and 0 < calibrating < 1e-2):
+            raise RuntimeError(f"COLSPLIT_NOISE_UV out of range: '{given}'")
+        log(f"comparator noise from COLSPLIT_NOISE_UV: {given} uV")
+        return conversion, calibrating, {}
+    if "SIGNOFF_HEADER" not in os.environ:
+        raise RuntimeError("SIGNOFF_HEADER is not set, so the comparator noise cannot be simulated")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "cmpnoise"
+    has_mode = any(port.upper() == "CALM" for port in cmpnoise.subckt_ports(netlist))
+    conversion = cmpnoise.estimate(folder / "conversion", header, netlist, vdd, VCM * scale)
+    calibrating = cmpnoise.estimate(folder / "calibration", header, netlist, vdd, VCM, has_mode)
+    log(f"comparator noise, estimates from .noise: conversion {conversion.total * 1e6:.1f} uV, "
+        f"calibration {calibrating.total * 1e6:.1f} uV (calibration mode {'on' if has_mode else 'absent'})")
+    return conversion.total, calibrating.total, {"conversion": conversion, "calibration": calibrating}
+
+
+def calibration(array, nodes, vref, seed, lsb, voted_bits, noise, sampled):
+    comparator = Comparator(noise / lsb, voted_bits, VOTES, sampled / lsb)
     return mismatch_study(array, nodes, DRAWS, seed, vref, comparator,
                           OFFSET_SIGMA / lsb, "gauss", POWERUPS)
 
@@ -92,8 +124,11 @@ def main():
     # Mismatch and calibration
     # ==========================================================================
 
-    voted = calibration(array, nodes, vref, seed, result.lsb, VOTED_BITS)
-    single = calibration(array, nodes, vref, seed, result.lsb, 0)
+    noise_conversion, noise_calibration, estimates = comparator_noise(result.scale)
+    ties = tie_noise(top_capacitance(array, nodes, result.opt_hm, result.opt_ml),
+                     float(os.environ["SIGNOFF_TEMP"]))
+    voted = calibration(array, nodes, vref, seed, result.lsb, VOTED_BITS, noise_calibration, ties)
+    single = calibration(array, nodes, vref, seed, result.lsb, 0, noise_calibration, ties)
     sweep = unit_size_sweep(UNIT_SIDES, DRAWS, seed, vref)
 
     details = {
@@ -104,6 +139,12 @@ def main():
         "dnl_p99_optimum_lsb": MismatchResult.p99(voted.dnl_optimum),
         "dnl_p99_calibrated_lsb": MismatchResult.p99(voted.dnl_calibrated),
         "dnl_p99_calibrated_single_lsb": MismatchResult.p99(single.dnl_calibrated),
+        "comparator_noise_note": "estimates from .noise, not a periodic noise analysis",
+        "comparator_noise_conversion_uv": noise_conversion * 1e6,
+        "comparator_noise_calibration_uv": noise_calibration * 1e6,
+        "tie_noise_uv": ties * 1e6,
+        "comparator_noise_parts_uv": {mode: dict((name, value) for name, value in estimate.figures())
+                                      for mode, estimate in estimates.items()},
     }
     for name, study in (("voted", voted), ("single", single)):
         hm, ml = study.code_errors()
@@ -126,7 +167,10 @@ def main():
     figures = (
         ("dnl_p99_lsb",           MismatchResult.p99(voted.dnl_calibrated)),
         ("reach",                 result.reach),
-        ("clip_margin_db",        clip_margin_db(result.reach, vref)),
+        ("clip_margin_db",        clip_margin_db(result.reach, vref, scale=result.scale)),
+        ("input_scale",           result.scale),
+        ("span_v",                result.span),
+        ("scaling_margin_cu",     result.margin_cu),
         ("trim_step_hm_max_lsb",  result.bank_step_hm_max),
         ("trim_step_ml_max_lsb",  result.bank_step_ml_max),
         ("bank_reach_hm_lo_lsb",  result.bank_reach_hm[0]),
@@ -136,6 +180,11 @@ def main():
         ("opt_code_hm",           result.opt_hm),
         ("opt_code_ml",           result.opt_ml),
         ("cal_code_error_p_gt1",  voted.share_off_by_more_than(1)),
+        ("residual_step_p99_lsb", max(details["voted"]["residual_hm_p99_lsb"],
+                                      details["voted"]["residual_ml_p99_lsb"])),
+        ("cmp_noise_uv",          noise_conversion * 1e6),
+        ("cmp_noise_cal_uv",      noise_calibration * 1e6),
+        ("tie_noise_uv",          ties * 1e6),
     )
     for name, value in figures:
         if not np.isfinite(value):

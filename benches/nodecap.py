@@ -24,11 +24,11 @@ VCM = 0.6
 LEVELS = (-1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0)
 
 
-def deck_text(header, netlist, core, trim_code, vdd, differential=0.0):
+def deck_text(header, netlist, core, trim_code, vdd, differential=0.0, common=VCM):
     """Deck for one trim code of both banks; the DAC holds the sampling pattern.
 
-    Each half's floating nodes sit at VCM plus or minus half the differential
-    level, as they do at the end of sampling.
+    Each half's floating nodes sit at the common level plus or minus half the
+    differential level, as they do once the sample is held.
     """
     lines = ["* floating-node capacitance of sar_core",
              f".include {header}", f".include {netlist}", f".include {core}",
@@ -48,8 +48,8 @@ def deck_text(header, netlist, core, trim_code, vdd, differential=0.0):
     lines.append("XCORE " + " ".join(core_ports()) + " sar_core")
     for node in NODES:
         lines.append(f"RB{node} xcore.{node.lower()} BIAS{node[-1]} 1G")
-    lines.append(f"VBIASP BIASP 0 {VCM + differential / 2}")
-    lines.append(f"VBIASN BIASN 0 {VCM - differential / 2}")
+    lines.append(f"VBIASP BIASP 0 {common + differential / 2}")
+    lines.append(f"VBIASN BIASN 0 {common - differential / 2}")
     for index, node in enumerate(NODES):
         lines.append(f"IAC{index} 0 xcore.{node.lower()} DC 0 AC 0")
     lines.append(".control")
@@ -99,11 +99,11 @@ def measure(work, header, netlist, core, vdd, codes=(0, 16, 31), timeout=600):
             for code in codes}
 
 
-def measure_levels(work, header, netlist, core, vdd, levels=LEVELS, timeout=600):
-    """Capacitance matrices at mid-code with the floating nodes at each sampled level."""
+def measure_levels(work, header, netlist, core, vdd, levels=LEVELS, timeout=600, common=VCM):
+    """Capacitance matrices at mid-code with the floating nodes at each held level."""
     work = pathlib.Path(work)
-    return {level: run_matrix(work / f"nodecap_level_{index}", deck_text(header, netlist, core, 16, vdd, level),
-                              timeout)
+    return {level: run_matrix(work / f"nodecap_level_{index}",
+                              deck_text(header, netlist, core, 16, vdd, level, common), timeout)
             for index, level in enumerate(levels)}
 
 

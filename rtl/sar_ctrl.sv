@@ -55,7 +55,8 @@ module sar_ctrl (
                             PAT_ML_LO  = 11'b100_0000_0111,
                             PAT_ML_HI  = 11'b100_0000_1000,
                             PAT_HM_LO  = 11'b100_0001_1111,
-                            PAT_HM_HI  = 11'b100_0010_0000;
+                            PAT_HM_HI  = 11'b100_0010_0000,
+                            PAT_FIRST  = 11'b100_0000_0010;
 
     localparam logic [4:0] TRIM_MID = 5'd16;
 
@@ -323,8 +324,11 @@ module sar_ctrl (
                 cmp_en <= 1'b1;
                 sar    <= 10'b10000_00000;
                 mask   <= 10'b10000_00000;
-                dp     <= {10'b01111_11111, 1'b0};
-                dn     <= {10'b10000_00000, 1'b0};
+                // Trial 512 is decided on the held sample. N raises only L0,
+                // the one-unit shift of that trial, so no large plate moves
+                // before the sign of the input is known.
+                dp     <= PAT_SAMPLE;
+                dn     <= PAT_FIRST;
             end else if (count == 4'd14) begin
                 count      <= 4'd15;
                 cmp_en     <= 1'b0;

@@ -2,7 +2,7 @@
 * boot_switch.spice   bootstrapped sampling switch with X1, X2 ties
 * ------------------------------------------------------------------------------
 
-.subckt boot_switch VIN TOP X1 X2 SAMPLE VDDA VSSA
+.subckt boot_switch VIN TOP X1 X2 CS2 CS1 SAMPLE VDDA VSSA
 * clock phases
 XMPI SAMPLEB SAMPLE VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMNI SAMPLEB SAMPLE VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -33,4 +33,10 @@ XMS VIN GATE TOP VSSA sg13_lv_nmos w=12u l=0.13u ng=4 as=1.2p ad=1.2p ps=15u pd=
 * X1 and X2 ties only equalise the floating nodes, so small
 XMX1 TOP GATE X1 VSSA sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMX2 TOP GATE X2 VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* input scaling
+* H2 and H1 bottom plates follow VIN while sampling, so TOP keeps VIN(1 - 6 Cu/C_T);
+* each sized to the top switch's RC, 12 um on 2.7 pF against 1 um on 160 fF and 0.5 um on 80 fF
+XMC2 VIN GATE CS2 VSSA sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMC1 VIN GATE CS1 VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 .ends boot_switch

@@ -8,15 +8,18 @@ XMPI CALB CAL VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u
 XMNI CALB CAL VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * divider, ten matched 1 kOhm units
-* taps at 0.6 VREF for TOP and 0.3 VREF for X1, X2; 100 uA only while CAL is high
+* taps at 0.6 VREF for TOP and 0.4 VREF for X1, X2; 100 uA only while CAL is high.
+* Disabled, every tap rises to VREF. Grounding them instead was reviewed and
+* rejected: the off ties would then carry the whole swing of TOP and X in every
+* conversion and leak up to 0.6 LSB at ff_hot.
 XR1 VREF R1 VSSA rppd w=1u l=3.6u
 XR2 R1 R2 VSSA rppd w=1u l=3.6u
 XR3 R2 R3 VSSA rppd w=1u l=3.6u
 XR4 R3 VCM VSSA rppd w=1u l=3.6u
 XR5 VCM R5 VSSA rppd w=1u l=3.6u
-XR6 R5 R6 VSSA rppd w=1u l=3.6u
-XR7 R6 VCMX VSSA rppd w=1u l=3.6u
-XR8 VCMX R8 VSSA rppd w=1u l=3.6u
+XR6 R5 VCMX VSSA rppd w=1u l=3.6u
+XR7 VCMX R7 VSSA rppd w=1u l=3.6u
+XR8 R7 R8 VSSA rppd w=1u l=3.6u
 XR9 R8 R9 VSSA rppd w=1u l=3.6u
 XR10 R9 REN VSSA rppd w=1u l=3.6u
 * enable switch, 40 Ohm against 10 kOhm moves VCM by about 2 mV
@@ -24,14 +27,18 @@ XMEN REN CAL VSSA VSSA sg13_lv_nmos w=10u l=0.13u ng=2 as=1.45p ad=1.45p ps=12.9
 
 * top-plate ties
 * transmission gates, because neither device alone conducts well at 0.6 V at ss_cold;
-* about 1.5 kOhm equalises the two 3.5 pF top plates within a cycle
-XMTNP TOP_P CAL VCM VSSA sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMTPP TOP_P CALB VCM VDDA sg13_lv_pmos w=8u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
-XMTNN TOP_N CAL VCM VSSA sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMTPN TOP_N CALB VCM VDDA sg13_lv_pmos w=8u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
+* twice the first size, about 4 kOhm there, equalises the two 2.7 pF top plates
+* within a fifth of a calibration slot
+XMTNP TOP_P CAL VCM VSSA sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=4.58u
+XMTPP TOP_P CALB VCM VDDA sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=9.16u
+XMTNN TOP_N CAL VCM VSSA sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=4.58u
+XMTPN TOP_N CALB VCM VDDA sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=9.16u
 
 * floating-node ties
-* NMOS only, because X1 and X2 rise above VDDA; the 0.3 VREF tap keeps 0.5 V of overdrive at ss_cold
+* NMOS only, because X1 and X2 rise above VDDA. The 0.4 VREF tap keeps the
+* falling half of a boundary comparison above ground. 1 um measures 8.5 kOhm
+* there at ss_cold, 4 ns on X1; a wider tie leaked 0.2 LSB out of the held X2
+* at ff_hot
 XMX1P X1_P CAL VCMX VSSA sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMX2P X2_P CAL VCMX VSSA sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMX1N X1_N CAL VCMX VSSA sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u

@@ -19,8 +19,10 @@ XARRAY
 + tsc_array
 
 * sampling switches
-XSWP VINP TOP_P X1_P X2_P SAMPLE VDDA VSSA boot_switch
-XSWN VINN TOP_N X1_N X2_N SAMPLE VDDA VSSA boot_switch
+* H2 and H1 of each half follow its input while sampling
+XSWP VINP TOP_P X1_P X2_P BH_P2 BH_P1 SAMPLE VDDA VSSA boot_switch
+XSWN VINN TOP_N X1_N X2_N BH_N2 BH_N1 SAMPLE VDDA VSSA boot_switch
+XREL SAMPLE REL RELB VDDA VSSA cs_release
 
 * calibration ties
 XCALVCM VREF CAL TOP_P X1_P X2_P TOP_N X1_N X2_N VDDA VSSA cal_vcm
@@ -37,8 +39,8 @@ XBIAS IBIAS VDDA VSSA bias
 XDRVP10 DP10 BH_P5 VREF VDDA VSSA sw_driver scale=32
 XDRVP9 DP9 BH_P4 VREF VDDA VSSA sw_driver scale=16
 XDRVP8 DP8 BH_P3 VREF VDDA VSSA sw_driver scale=8
-XDRVP7 DP7 BH_P2 VREF VDDA VSSA sw_driver scale=4
-XDRVP6 DP6 BH_P1 VREF VDDA VSSA sw_driver scale=2
+XDRVP7 DP7 REL RELB BH_P2 VREF VDDA VSSA sw_driver_rel scale=4
+XDRVP6 DP6 REL RELB BH_P1 VREF VDDA VSSA sw_driver_rel scale=2
 XDRVP5 DP5 BH_P0 VREF VDDA VSSA sw_driver scale=1
 XDRVP4 DP4 BM_P1 VREF VDDA VSSA sw_driver scale=2
 XDRVP3 DP3 BM_P0 VREF VDDA VSSA sw_driver scale=1
@@ -50,8 +52,8 @@ XDRVP0 DP0 BCAL_P VREF VDDA VSSA sw_driver scale=1
 XDRVN10 DN10 BH_N5 VREF VDDA VSSA sw_driver scale=32
 XDRVN9 DN9 BH_N4 VREF VDDA VSSA sw_driver scale=16
 XDRVN8 DN8 BH_N3 VREF VDDA VSSA sw_driver scale=8
-XDRVN7 DN7 BH_N2 VREF VDDA VSSA sw_driver scale=4
-XDRVN6 DN6 BH_N1 VREF VDDA VSSA sw_driver scale=2
+XDRVN7 DN7 REL RELB BH_N2 VREF VDDA VSSA sw_driver_rel scale=4
+XDRVN6 DN6 REL RELB BH_N1 VREF VDDA VSSA sw_driver_rel scale=2
 XDRVN5 DN5 BH_N0 VREF VDDA VSSA sw_driver scale=1
 XDRVN4 DN4 BM_N1 VREF VDDA VSSA sw_driver scale=2
 XDRVN3 DN3 BM_N0 VREF VDDA VSSA sw_driver scale=1
@@ -83,13 +85,13 @@ XTRIMTMLN2 BTML_N2 TRIM_ML2 VB TIEB VDDA VSSA trim_switch
 XTRIMTMLN1 BTML_N1 TRIM_ML1 VB TIEB VDDA VSSA trim_switch
 XTRIMTMLN0 BTML_N0 TRIM_ML0 VB TIEB VDDA VSSA trim_switch
 
-* estimated wire loads
-* top plates: comparator, switch and array routing beside the devices
-* floating nodes: short shielded runs across the array
-XWTOPP TOP_P VSSA cparasitic c=25f
-XWX1P X1_P VSSA cparasitic c=6f
-XWX2P X2_P VSSA cparasitic c=5f
-XWTOPN TOP_N VSSA cparasitic c=25f
-XWX1N X1_N VSSA cparasitic c=6f
-XWX2N X2_N VSSA cparasitic c=5f
+* estimated wire loads outside the drawn array
+* the array's own wiring comes with its extraction; these cover the runs from
+* its edge pins to the comparator, the sampling switches and the calibration ties
+XWTOPP TOP_P VSSA cparasitic c=10f
+XWX1P X1_P VSSA cparasitic c=3f
+XWX2P X2_P VSSA cparasitic c=3f
+XWTOPN TOP_N VSSA cparasitic c=10f
+XWX1N X1_N VSSA cparasitic c=3f
+XWX2N X2_N VSSA cparasitic c=3f
 .ends sar_core

@@ -11,6 +11,9 @@ from .dac import Dac, FULL_CODE, conversion_weights, step_error
 BOUNDARY_STEPS = {"ml": (3, 4), "hm": (15, 16)}
 UPPER_BIT = {"ml": "M0", "hm": "H0"}
 LOWER_BITS = {"ml": ("L1", "L0", "CAL"), "hm": ("M1", "M0", "L1", "L0", "CAL")}
+SCALING_BITS = ("H2", "H1")   # bottom plates that follow the input while sampling
+FULL_SCALE = 1.0              # V, differential peak at the pins
+BOLTZMANN = 1.380649e-23      # J/K
 
 
 # ==============================================================================
@@ -66,6 +69,32 @@ def optimum_codes(step_ml, step_hm, hm_start=MID_CODE):
 
 
 # ==============================================================================
+# Input scaling
+# ==============================================================================
+
+def input_scale(wp, wn):
+    """Share of the input that TOP keeps, 1 - Cs/C_T, averaged over the halves.
+
+    A TOP bit's weight is its capacitance over the whole TOP capacitance, so
+    Cs/C_T is the sum of the scaling bits' weights.
+    """
+    index = [BITS.index(bit) for bit in SCALING_BITS]
+    both = np.asarray(wp)[..., index].sum(-1) + np.asarray(wn)[..., index].sum(-1)
+    return 1 - both / 2
+
+
+def scaling_margin_cu(reach, scale, wp, wn, vref=1.0, full_scale=FULL_SCALE):
+    """Reach left above the scaled full scale, in units of Cu on TOP."""
+    unit = (np.asarray(wp)[..., BITS.index("H0")] + np.asarray(wn)[..., BITS.index("H0")]) / 2
+    return (reach - full_scale * scale / vref) / unit
+
+
+def input_span(lsb, scale):
+    """Differential input span of 1024 codes at the pins, V."""
+    return 1024 * abs(lsb) / scale
+
+
+# ==============================================================================
 # Whole array
 # ==============================================================================
 
@@ -87,6 +116,9 @@ class Analysis:
     bank_reach_hm: tuple
     reach: float                 # over VREF at the optimum codes
     lsb: float                   # V at the comparator, at the optimum codes
+    scale: float                 # share of the input that TOP keeps
+    span: float                  # V, differential input span of 1024 codes at the pins
+    margin_cu: float             # reach above the scaled full scale, Cu
 
 
 def analyse(array, parasitics, vref=1.0):
@@ -101,6 +133,7 @@ def analyse(array, parasitics, vref=1.0):
     ml_sweep = error_ml[MID_CODE, :]
     hm_sweep = error_hm[:, ml]
     trimmed = Dac(wp[hm, ml], wn[hm, ml], vref)
+    scale = float(input_scale(wp[hm, ml], wn[hm, ml]))
     return Analysis(
         step_ml=step_ml, step_hm=step_hm,
         error_ml=error_ml, error_hm=error_hm,
@@ -113,7 +146,22 @@ def analyse(array, parasitics, vref=1.0):
         bank_reach_hm=(float(hm_sweep[0]), float(hm_sweep[-1])),
         reach=float(trimmed.reach),
         lsb=float(abs(trimmed.lsb)),
+        scale=scale,
+        span=float(input_span(trimmed.lsb, scale)),
+        margin_cu=float(scaling_margin_cu(trimmed.reach, scale, wp[hm, ml], wn[hm, ml], vref)),
     )
+
+
+def top_capacitance(array, parasitics, hm=MID_CODE, ml=MID_CODE):
+    """Whole capacitance on TOP (F), averaged over the halves."""
+    networks = array.networks()
+    return float(np.mean([1 / networks[half].top_response((hm, ml), parasitics.of(half), parasitics.f_off)[0]
+                          for half in HALVES]))
+
+
+def tie_noise(capacitance, temperature_c):
+    """Differential rms of the kT/C noise that opening ties leave on both top plates, V."""
+    return float(np.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / capacitance))
 
 
 def reach_against_load(array, parasitics, top_loads, hm=MID_CODE, ml=MID_CODE):
@@ -126,7 +174,10 @@ def reach_against_load(array, parasitics, top_loads, hm=MID_CODE, ml=MID_CODE):
     return np.array(result)
 
 
-def clip_margin_db(reach, vref=1.0, full_scale=1.0, level_db=-1.0):
-    """Headroom of a sine at level_db of the nominal full scale (peak, differential) to the reach."""
-    peak = full_scale * 10 ** (level_db / 20)
+def clip_margin_db(reach, vref=1.0, full_scale=FULL_SCALE, level_db=-1.0, scale=1.0):
+    """Headroom of a sine at level_db of the full scale at the pins (peak, differential) to the reach.
+
+    TOP keeps scale of the input, so the sine's peak there is scale times its peak at the pins.
+    """
+    peak = full_scale * scale * 10 ** (level_db / 20)
     return 20 * np.log10(reach * vref / peak)

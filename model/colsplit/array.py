@@ -72,10 +72,15 @@ class Capacitor:
     index: int = 0       # bank bit
     w: float = UNIT_SIDE
     l: float = UNIT_SIDE
+    value: float = 0.0   # F, a wiring capacitor of an extraction; cap_cmim devices leave it 0
 
     @property
     def area(self):
         return self.w * self.l
+
+    @property
+    def wiring(self):
+        return self.value > 0
 
 
 @dataclass(frozen=True)
@@ -85,17 +90,18 @@ class Array:
     cperimeter: float = CPERIMETER
 
     def values(self):
-        return np.array([cmim_capacitance(c.w, c.l, self.carea, self.cperimeter)
+        return np.array([c.value if c.wiring else cmim_capacitance(c.w, c.l, self.carea, self.cperimeter)
                          for c in self.capacitors])
 
     def sigmas(self):
-        return np.array([MISMATCH / math.sqrt(c.area) for c in self.capacitors])
+        """Relative mismatch sigma of each capacitor; wiring draws none."""
+        return np.array([0.0 if c.wiring else MISMATCH / math.sqrt(c.area) for c in self.capacitors])
 
     def unit(self):
-        """Cu, taken as the H0 capacitance of half P."""
+        """Cu, taken as the H0 device capacitance of half P."""
         values = self.values()
         return sum(v for c, v in zip(self.capacitors, values)
-                   if c.half == "P" and c.kind == "bit" and c.target == "H0")
+                   if c.half == "P" and c.kind == "bit" and c.target == "H0" and not c.wiring)
 
     def draw(self, count, seed):
         """Mismatch draws, one independent factor for every instance."""

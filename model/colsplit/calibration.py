@@ -10,10 +10,16 @@ from .array import BANK_BITS, MID_CODE
 
 @dataclass(frozen=True)
 class Comparator:
-    """Residual offset and rms noise of one decision, both in LSB at the comparator."""
+    """Noise of the calibration's comparisons, rms in LSB at the comparator.
+
+    noise is drawn afresh for every decision. sampled is drawn once per
+    comparison and shared by its votes, as the kT/C noise that the calibration
+    ties leave on the top plates when they open.
+    """
     noise: float = 0.0
     voted_bits: int = 2      # last bits of each search decided by a vote
     votes: int = 3           # comparisons per voted bit, odd
+    sampled: float = 0.0
 
 
 def search(errors, offset, comparator, rng, swapped=False):
@@ -25,7 +31,7 @@ def search(errors, offset, comparator, rng, swapped=False):
     """
     if comparator.votes < 1 or comparator.votes % 2 == 0:
         raise ValueError("votes must be an odd count")
-    if comparator.noise and rng is None:
+    if (comparator.noise or comparator.sampled) and rng is None:
         raise ValueError("a seeded numpy Generator is needed for comparator noise")
     offset = np.asarray(offset, dtype=float)
     shape = np.broadcast_shapes(errors.shape[:-1], offset.shape)
@@ -35,6 +41,8 @@ def search(errors, offset, comparator, rng, swapped=False):
         trial = code | (1 << bit)
         error = np.take_along_axis(errors, trial[..., None], axis=-1)[..., 0]
         sensed = (-error if swapped else error) + offset
+        if comparator.sampled:
+            sensed = sensed + comparator.sampled * rng.standard_normal(shape)
         count = comparator.votes if bit < comparator.voted_bits else 1
         ones = np.zeros(shape, dtype=int)
         for _ in range(count):

@@ -9,6 +9,8 @@ CODE_BITS  = 10
 CODE_COUNT = 1 << CODE_BITS
 FULL_CODE  = CODE_COUNT - 1
 SAMPLING   = 1 << (CODE_BITS - 1)     # H5 high while sampling
+FIRST_TRIAL = SAMPLING                # decided on the held sample
+L0_INDEX   = CODE_BITS - 1            # column of L0 in H5..L0
 
 # code bit set per conversion bit, columns H5..L0
 CODE_MATRIX = ((np.arange(CODE_COUNT)[:, None] >> np.arange(CODE_BITS - 1, -1, -1)) & 1).astype(float)
@@ -36,6 +38,8 @@ class Dac:
     """Held TOP_P - TOP_N for every code, with both halves sampled on H5.
 
     level(c) = VREF * [(W_P(~c) - W_P(s)) - (W_N(c) - W_N(s))] with the input removed.
+    The search uses these levels except in its first trial, where P stays on the
+    sampling pattern and N raises only L0, so that trial's level is -VREF * W_N(L0).
     """
 
     def __init__(self, wp, wn, vref=1.0):
@@ -46,6 +50,8 @@ class Dac:
         sampled_n = self.wn[..., 0:1]
         self.levels = self.vref * (self.wp @ (1 - CODE_MATRIX).T - sampled_p
                                    - self.wn @ CODE_MATRIX.T + sampled_n)
+        self.trial_levels = self.levels.copy()
+        self.trial_levels[..., FIRST_TRIAL] = -self.vref * self.wn[..., L0_INDEX]
 
     # ==========================================================================
     # Static figures
@@ -70,7 +76,7 @@ class Dac:
 
     def thresholds(self, offset=0.0):
         """Input at which the comparator flips for each trial code."""
-        return -self.levels - np.asarray(offset)[..., None]
+        return -self.trial_levels - np.asarray(offset)[..., None]
 
     def code_edges(self, offset=0.0):
         """Lower and upper input edge of each output code of the binary search.
@@ -128,7 +134,7 @@ class Dac:
         code = np.zeros(vd.shape, dtype=int)
         for bit in range(CODE_BITS - 1, -1, -1):
             trial = code | (1 << bit)
-            sensed = vd + self.levels[trial] + offset
+            sensed = vd + self.trial_levels[trial] + offset
             if noise:
                 sensed = sensed + noise * rng.standard_normal(vd.shape)
             code = np.where(sensed > 0, trial, code)

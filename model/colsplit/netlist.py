@@ -286,7 +286,31 @@ def capacitor(instance, plus, minus, params, path):
                       target, index, w, l) for copy in range(int(count))]
 
 
+def wiring_capacitor(instance, first, second, value):
+    """A wiring capacitor of an extraction as a model capacitor, or None where it touches no floating node.
+
+    Between two floating nodes of one half it couples them, to a bit or bank line
+    of the same half it adds to that line's weight, and to anything else (ground,
+    the substrate, a net of the other half) it loads its node to ground. The
+    model's halves are solved apart, so coupling across the halves is taken as
+    load on each side.
+    """
+    ends = [classify(net) for net in (first, second)]
+    floating = [end for end in ends if end is not None and end[0] == "node"]
+    if not floating:
+        return None
+    half = floating[0][1]
+    own = floating[0]
+    other = ends[1] if ends[0] is own else ends[0]
+    if other is not None and other[0] == "node" and other[1] == half and other[2] != own[2]:
+        return Capacitor(instance, half, "couple", (NODES.index(own[2]), NODES.index(other[2])), value=value)
+    if other is not None and other[0] in ("bit", "bank") and other[1] == half:
+        return Capacitor(instance, half, other[0], (NODES.index(own[2]),), other[2], other[3], value=value)
+    return Capacitor(instance, half, "ground", (NODES.index(own[2]),), value=value)
+
+
 def check(caps, path):
+    caps = [cap for cap in caps if not cap.wiring]
     for half in HALVES:
         present = {cap.target for cap in caps if cap.half == half and cap.kind == "bit"}
         for bit in BITS:
@@ -317,18 +341,25 @@ def read_library(path):
     return library
 
 
-def read_array(path, cap="typ", pdk_root=None, constants=None):
+def read_array(path, cap="typ", pdk_root=None, constants=None, wiring=True):
     """Array of subcircuit tsc_array in a SPICE file, at a cap corner of the kit.
 
-    The file may be the schematic or an extracted netlist: shorted dummies and
-    wiring capacitors are left out (read_wiring gives the latter).
+    The file may be the schematic or an extracted netlist. Shorted dummies are
+    left out. An extraction's wiring capacitors on TOP, X1 and X2 join the
+    array as fixed capacitors unless wiring is False.
     """
     library = read_library(path)
     carea, cperimeter = constants if constants else cap_constants(cap, pdk_root)
     caps = []
-    for instance, plus, minus, params in flatten(SUBCIRCUIT, library, {}, ""):
+    found = []
+    for instance, plus, minus, params in flatten(SUBCIRCUIT, library, {}, "", wiring=found):
         caps += capacitor(instance, plus, minus, params, path)
     check(caps, path)
+    if wiring:
+        for instance, first, second, value in found:
+            extra = wiring_capacitor(instance, first, second, value)
+            if extra is not None and value > 0:
+                caps.append(extra)
     return Array(tuple(caps), carea, cperimeter)
 
 

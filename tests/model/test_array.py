@@ -83,3 +83,43 @@ def test_mismatch_sigma(designed):
     relative = values[:, unit] / designed.values()[unit] - 1
     assert np.std(relative) == pytest.approx(MISMATCH / UNIT_SIDE, rel=0.05)
     assert np.array_equal(values, designed.draw(4000, seed=3))
+
+
+# ==============================================================================
+# Input scaling
+# ==============================================================================
+
+def test_input_scale_binary_weights():
+    from conftest import ideal_weights
+    from colsplit import input_scale, input_span, scaling_margin_cu
+    w = ideal_weights()
+    # H2 and H1 hold 64 + 32 of 1024
+    assert input_scale(w, w) == pytest.approx(1 - 96 / 1024)
+    assert scaling_margin_cu(1023 / 1024, 1 - 96 / 1024, w, w) == pytest.approx((1023 - 928) / 16)
+    assert input_span(2 / 1024, 1 - 96 / 1024) == pytest.approx(2 / (1 - 96 / 1024))
+
+
+def test_input_scale_follows_each_half():
+    from conftest import ideal_weights
+    from colsplit import input_scale
+    w = ideal_weights()
+    heavy = w.copy()
+    heavy[3] += 8 / 1024
+    assert input_scale(w, heavy) == pytest.approx(1 - 100 / 1024)
+    assert input_scale(heavy, w) == pytest.approx(input_scale(w, heavy))
+
+
+def test_scaled_full_scale_inside_reach(designed):
+    result = analyse(designed, Parasitics.estimate(designed.unit()))
+    assert result.scale == pytest.approx(1 - 6 / 67.8, abs=0.002)
+    assert 1.0 < result.margin_cu < 3.0
+    assert 2.00 < result.span < 2.10
+
+
+def test_tie_noise_known_answer(designed):
+    from colsplit import tie_noise, top_capacitance
+    # two plates of 1 pF at 300 K: sqrt(2 kT/C) = 91.0 uV
+    assert tie_noise(1e-12, 26.85) == pytest.approx(91.0e-6, rel=0.002)
+    assert tie_noise(4e-12, 26.85) == pytest.approx(45.5e-6, rel=0.002)
+    capacitance = top_capacitance(designed, Parasitics.estimate(designed.unit()))
+    assert capacitance == pytest.approx(67.77 * designed.unit(), rel=0.002)

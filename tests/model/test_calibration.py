@@ -58,6 +58,20 @@ def test_votes_cut_outliers():
     assert shares[1] < 0.7 * shares[0]
 
 
+def test_sampled_noise_is_shared_by_the_votes():
+    # The same rms spread is cut by votes when drawn per decision, not when
+    # drawn once per comparison.
+    errors = np.broadcast_to(ramp(15.5), (4000, 32))
+    shares = {}
+    for name, comparator in (("decision", Comparator(0.15, 5, 3)), ("sampled", Comparator(0.0, 5, 3, 0.15))):
+        rng = np.random.default_rng(9)
+        codes = average(search(errors, 0.0, comparator, rng), search(errors, 0.0, comparator, rng, swapped=True))
+        shares[name] = np.mean(np.abs(codes - 15.5) > 2)
+    assert shares["sampled"] > 3 * shares["decision"] > 0
+    with pytest.raises(ValueError):
+        search(ramp(3), 0.0, Comparator(0.0, 2, 3, 0.1), None)
+
+
 def test_votes_must_be_odd():
     with pytest.raises(ValueError):
         search(ramp(3), 0.0, Comparator(0.0, 2, 2), None)

@@ -102,3 +102,29 @@ def test_missing_codes_match_conversion():
 def test_weights_need_ten_or_eleven():
     with pytest.raises(ValueError):
         Dac(np.ones(9), np.ones(9))
+
+
+# ==============================================================================
+# First trial on the held sample
+# ==============================================================================
+
+def test_first_trial_uses_n_l0_only():
+    w = ideal_weights()
+    wn = w.copy()
+    wn[9] *= 3
+    dac = Dac(w, wn)
+    # the held level of code 512 still comes from P = ~c, N = c
+    assert dac.levels[512] == pytest.approx(-1 / 1024)
+    assert dac.trial_levels[512] == pytest.approx(-3 / 1024)
+    assert np.array_equal(np.delete(dac.trial_levels, 512), np.delete(dac.levels, 512))
+    # a sample between one and three units decides the MSB low now
+    assert dac.convert(2 / 1024) == 511
+
+
+def test_p_msb_error_moves_to_code_512():
+    w = ideal_weights()
+    wp = w.copy()
+    wp[0] += 0.5 * LSB
+    dnl = Dac(wp, w).dnl()
+    assert dnl[512 - 1] == pytest.approx(0.5, abs=0.01)
+    assert abs(dnl[511 - 1]) < 0.01

@@ -9,9 +9,11 @@ import sys
 
 import pytest
 
-FIGURES = ("dnl_p99_lsb", "reach", "clip_margin_db", "trim_step_hm_max_lsb", "trim_step_ml_max_lsb",
+FIGURES = ("dnl_p99_lsb", "reach", "clip_margin_db", "input_scale", "span_v", "scaling_margin_cu",
+           "trim_step_hm_max_lsb", "trim_step_ml_max_lsb",
            "bank_reach_hm_lo_lsb", "bank_reach_hm_hi_lsb", "bank_reach_ml_lo_lsb",
-           "bank_reach_ml_hi_lsb", "opt_code_hm", "opt_code_ml", "cal_code_error_p_gt1")
+           "bank_reach_ml_hi_lsb", "opt_code_hm", "opt_code_ml", "cal_code_error_p_gt1",
+           "residual_step_p99_lsb", "cmp_noise_uv", "cmp_noise_cal_uv", "tie_noise_uv")
 
 
 def run(root, workdir, netlist=None, drop=(), **extra):
@@ -20,7 +22,7 @@ def run(root, workdir, netlist=None, drop=(), **extra):
     env.update(SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27",
                SIGNOFF_SEED="", SIGNOFF_CAP="typ", SIGNOFF_RES="typ", SIGNOFF_VREF="1.0",
                SIGNOFF_NETLIST=str(netlist or root / "tests" / "cases" / "tsc_array_small.spice"),
-               SIGNOFF_DIR=str(workdir), COLSPLIT_PARASITICS="estimate")
+               SIGNOFF_DIR=str(workdir), COLSPLIT_PARASITICS="estimate", COLSPLIT_NOISE_UV="300,250")
     env.update(extra)
     for key in drop:
         env.pop(key)
@@ -49,13 +51,21 @@ def test_figures_at_typical(typical):
     values = figures(result.stdout)
     assert tuple(values) == FIGURES
     assert values["reach"] == pytest.approx(0.944, abs=0.002)
-    assert values["clip_margin_db"] == pytest.approx(0.50, abs=0.03)
+    # TOP keeps 1 - 6/67.8 of the input, so a -1 dBFS sine sits 1.3 dB below the reach
+    assert values["input_scale"] == pytest.approx(1 - 6 / 67.8, abs=0.002)
+    assert values["clip_margin_db"] == pytest.approx(1.30, abs=0.03)
+    assert values["span_v"] == pytest.approx(2.07, abs=0.01)
+    assert values["scaling_margin_cu"] == pytest.approx(2.18, abs=0.05)
     assert 0.3 < values["dnl_p99_lsb"] < 0.7
     assert values["bank_reach_hm_lo_lsb"] < 0 < values["bank_reach_hm_hi_lsb"]
     assert values["bank_reach_ml_lo_lsb"] < 0 < values["bank_reach_ml_hi_lsb"]
     assert 0 < values["trim_step_ml_max_lsb"] < values["trim_step_hm_max_lsb"] < 0.2
     assert values["opt_code_hm"] == 15 and values["opt_code_ml"] == 14
     assert 0 <= values["cal_code_error_p_gt1"] <= 1
+    assert values["cmp_noise_uv"] == 300 and values["cmp_noise_cal_uv"] == 250
+    # two 2.7 pF top plates at 27 C
+    assert values["tie_noise_uv"] == pytest.approx(55.4, abs=0.5)
+    assert 0 < values["residual_step_p99_lsb"] < 0.25
     assert "estimate" in result.stderr
     details = json.loads((workdir / "model_bench.json").read_text())
     assert details["voted"]["share_more_than_one_code"] == values["cal_code_error_p_gt1"]
@@ -70,8 +80,15 @@ def test_parasitics_file_is_used(root, tmp_path):
     assert str(nodes) in result.stderr
 
 
+def test_quieter_calibration_fewer_codes_off(root, tmp_path):
+    quiet = figures(run(root, tmp_path, COLSPLIT_NOISE_UV="300,60").stdout)
+    loud = figures(run(root, tmp_path, COLSPLIT_NOISE_UV="300,250").stdout)
+    assert quiet["cal_code_error_p_gt1"] < 0.5 * loud["cal_code_error_p_gt1"]
+
+
 @pytest.mark.parametrize("case", ["missing_variable", "garbled_netlist", "absent_netlist",
-                                  "garbled_parasitics", "unknown_cap", "no_header_to_simulate"])
+                                  "garbled_parasitics", "unknown_cap", "no_header_to_simulate",
+                                  "garbled_noise", "no_header_for_noise"])
 def test_failures_exit_nonzero(root, tmp_path, case):
     if case == "missing_variable":
         result = run(root, tmp_path, drop=("SIGNOFF_TEMP",))
@@ -88,6 +105,10 @@ def test_failures_exit_nonzero(root, tmp_path, case):
         result = run(root, tmp_path, COLSPLIT_PARASITICS=str(nodes))
     elif case == "no_header_to_simulate":
         result = run(root, tmp_path, drop=("COLSPLIT_PARASITICS",))
+    elif case == "no_header_for_noise":
+        result = run(root, tmp_path, drop=("COLSPLIT_NOISE_UV",))
+    elif case == "garbled_noise":
+        result = run(root, tmp_path, COLSPLIT_NOISE_UV="300;x")
     else:
         result = run(root, tmp_path, SIGNOFF_CAP="nokit")
     assert result.returncode != 0

@@ -129,7 +129,7 @@ def extracted_form(schematic):
 def test_extracted_form_reads_as_schematic(root, tmp_path, designed):
     path = tmp_path / "tsc_array.spice"
     path.write_text(extracted_form(root / "spice" / "tsc_array.spice"))
-    array = read_array(path)
+    array = read_array(path, wiring=False)
     assert len(array.capacitors) == 288
     assert same_networks(array, designed)
     wiring = read_wiring(path)
@@ -145,7 +145,8 @@ def test_plain_capacitor_is_wiring_not_a_unit(root, tmp_path):
     path = tmp_path / "plain.spice"
     path.write_text(text.replace(old, "ccd2_p x1_p vssa 40f", 1))
     grounds = [cap for cap in read_array(path).capacitors if cap.kind == "ground" and cap.half == "P"]
-    assert len(grounds) == 4
+    assert len([cap for cap in grounds if not cap.wiring]) == 4
+    assert [cap.value for cap in grounds if cap.wiring] == [pytest.approx(40e-15)]
     assert read_wiring(path) == {("VSSA", "X1_P"): pytest.approx(40e-15)}
 
 
@@ -185,3 +186,29 @@ def test_parasitics_json_garbled(tmp_path, content):
         Parasitics.from_json(path)
     with pytest.raises(ValueError):
         Parasitics.from_json(tmp_path / "absent.json")
+
+
+def test_wiring_joins_the_networks(root, tmp_path, designed):
+    path = tmp_path / "tsc_array.spice"
+    path.write_text(extracted_form(root / "spice" / "tsc_array.spice"))
+    array = read_array(path)
+    extra = [cap for cap in array.capacitors if cap.wiring]
+    assert len(extra) == 3
+    assert array.unit() == pytest.approx(designed.unit())
+    wired, plain = array.networks()["P"], designed.networks()["P"]
+    # TOP-X1 gains 0.85 fF of coupling, X1 12 fF to ground; half N is untouched
+    assert wired.couple[0, 1] - plain.couple[0, 1] == pytest.approx(0.85e-15, rel=1e-6)
+    assert wired.ground[1] - plain.ground[1] == pytest.approx(12e-15, rel=1e-6)
+    assert np.allclose(array.networks()["N"].couple, designed.networks()["N"].couple)
+    assert np.all(array.sigmas()[[cap.wiring for cap in array.capacitors]] == 0)
+
+
+def test_wiring_to_a_bit_line_adds_weight(root, tmp_path):
+    text = (root / CASE).read_text().replace(".ends", "cwb top_p bh_p5 2f\ncwx x1_p bh_n5 1f\n.ends", 1)
+    path = tmp_path / "bitline.spice"
+    path.write_text(text)
+    plain, wired = read_array(root / CASE), read_array(path)
+    h5 = 0
+    assert (wired.networks()["P"].bits[h5, 0] - plain.networks()["P"].bits[h5, 0]) == pytest.approx(2e-15)
+    # a line of the other half only loads X1_P
+    assert (wired.networks()["P"].ground[1] - plain.networks()["P"].ground[1]) == pytest.approx(1e-15)

@@ -204,6 +204,20 @@ module tb_sar_ctrl;
 
     int cmp_count = 0;
 
+    // the first trial of a conversion keeps P on the sampling pattern and
+    // raises only L0 of N
+    int first_trials = 0, first_trial_errors = 0;
+
+    always @(posedge clk) begin
+        #1;
+        if (rst_n === 1'b1 && cal_done && dut.mode == 3'd5 && dut.count == 4'd5
+                && !dut.hold_conv && dut.mask == 10'b10000_00000) begin
+            first_trials++;
+            if (dp !== PAT_SAMPLE || dn !== 11'b100_0000_0010)
+                first_trial_errors++;
+        end
+    end
+
     // the gated comparator clock may only rise with a falling clk and is
     // never high while clk is high
     realtime clk_fall_time = 0;
@@ -381,6 +395,9 @@ module tb_sar_ctrl;
                 timing_errors++;
         end
         check("conversion_codes", conv_errors == 0, $sformatf("%0d wrong codes", conv_errors));
+        check("first_trial_held", first_trials >= inputs.size() && first_trial_errors == 0,
+              $sformatf("%0d of %0d first trials moved more than N's L0",
+                        first_trial_errors, first_trials));
         check("conversion_timing", timing_errors == 0 && isolation_errors == 0,
               $sformatf("%0d timing, %0d isolation errors", timing_errors, isolation_errors));
 
