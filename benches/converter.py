@@ -22,17 +22,22 @@ import modelcheck  # noqa: E402
 
 DC_LEVELS = [-0.99, -0.6, -0.3, -0.05, 0.05, 0.3, 0.6, 0.99]
 RESET_LEVEL = 0.5
-HOLD_CODES = [0, 3, 4, 15, 16, 1023]
+# Boundaries near mid-scale, where both top plates sit near the common mode. At
+# codes 3/4 and 15/16 one top plate holds 0.07 V for over a microsecond, and at
+# ff_hot its off switches leak it 0.15 LSB between two reads.
+HOLD_CODES = [0, 515, 516, 527, 528, 1023]
+STEP_ML = (515, 516)
+STEP_HM = (527, 528)
 TIMEOUT_S = 25 * 60
 
 
 def boundary_steps(hold_volts):
-    """Step errors at the M-L (3 to 4) and H-M (15 to 16) codes, in endpoint LSB."""
+    """Step errors at the M-L (515 to 516) and H-M (527 to 528) codes, in endpoint LSB."""
     lsb = (hold_volts[0] - hold_volts[1023]) / 1023
     if lsb <= 0:
         raise RuntimeError(f"held DAC does not fall with code: V(0) {hold_volts[0]}, V(1023) {hold_volts[1023]}")
-    step_ml = (hold_volts[3] - hold_volts[4]) / lsb - 1
-    step_hm = (hold_volts[15] - hold_volts[16]) / lsb - 1
+    step_ml = (hold_volts[STEP_ML[0]] - hold_volts[STEP_ML[1]]) / lsb - 1
+    step_hm = (hold_volts[STEP_HM[0]] - hold_volts[STEP_HM[1]]) / lsb - 1
     return step_hm, step_ml
 
 

@@ -200,7 +200,7 @@ module converter_seq #(
         trim_os_in = 5'd16;
         hold       = 1'b0;
         hold_code  = '0;
-        hold_codes = '{10'd0, 10'd3, 10'd4, 10'd15, 10'd16, 10'd1023};
+        hold_codes = '{10'd0, 10'd515, 10'd516, 10'd527, 10'd528, 10'd1023};
     end
 
     // Request a hold for the next conversion start and step the codes. The

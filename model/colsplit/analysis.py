@@ -8,7 +8,8 @@ import numpy as np
 from .array import BITS, CODES, HALVES, MID_CODE
 from .dac import Dac, FULL_CODE, conversion_weights, step_error
 
-BOUNDARY_STEPS = {"ml": (3, 4), "hm": (15, 16)}
+# one instance of each boundary near mid-scale, as the converter bench holds them
+BOUNDARY_STEPS = {"ml": (515, 516), "hm": (527, 528)}
 UPPER_BIT = {"ml": "M0", "hm": "H0"}
 LOWER_BITS = {"ml": ("L1", "L0", "CAL"), "hm": ("M1", "M0", "L1", "L0", "CAL")}
 SCALING_BITS = ("H2", "H1")   # bottom plates that follow the input while sampling

@@ -20,7 +20,7 @@ LSB = 1.8e-3
 
 def held(errors=None):
     """Held differential voltage of an ideal DAC, with optional step errors in LSB at codes."""
-    volts = {code: 0.92 - code * LSB for code in (0, 3, 4, 15, 16, 1023)}
+    volts = {code: 0.92 - code * LSB for code in (0, 515, 516, 527, 528, 1023)}
     for code, error in (errors or {}).items():
         for later in volts:
             if later >= code:
@@ -42,7 +42,7 @@ def test_ideal_steps_are_zero():
 
 @pytest.mark.parametrize("hm, ml", [(0.3, -0.1), (-0.3, 0.1)])
 def test_steps_keep_size_and_sign(hm, ml):
-    step_hm, step_ml = converter.boundary_steps(held({16: hm, 4: ml}))
+    step_hm, step_ml = converter.boundary_steps(held({528: hm, 516: ml}))
     assert step_hm == pytest.approx(hm, rel=0.01)
     assert step_ml == pytest.approx(ml, rel=0.05)
 
@@ -55,7 +55,7 @@ def test_rising_dac_fails():
 
 def test_missing_code_fails():
     volts = held()
-    del volts[15]
+    del volts[527]
     with pytest.raises(KeyError):
         converter.boundary_steps(volts)
 

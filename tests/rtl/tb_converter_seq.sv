@@ -66,8 +66,8 @@ module tb_converter_seq;
               $sformatf("dout=%0d cycle=%0d", dut.dout, dut.cycle));
 
         // hold conversion: dn follows hold_code, dp its complement
-        wait (dut.u_ctrl.hold_conv && bus[24:14] === 11'b0000_0000_110);
-        check("bus_hold_code", bus[13:3] === 11'b1111_1111_000,
+        wait (dut.u_ctrl.hold_conv && bus[24:14] === {10'd515, 1'b0});
+        check("bus_hold_code", bus[13:3] === {~10'd515, 1'b0},
               $sformatf("dp=%b dn=%b", bus[13:3], bus[24:14]));
 
         #12us;
