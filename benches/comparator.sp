@@ -1,4 +1,4 @@
-comparator bench: decision time, input capacitance, tail headroom, offset trim, current
+comparator bench: decision time, input capacitance in both phases, tail headroom, offset trim, current
 * ==============================================================================
 * comparator.sp   comparator and bias testbench at one corner
 * ==============================================================================
@@ -84,9 +84,12 @@ xlnp   loadn outn vddd vddd sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p p
 * ------------------------------------------------------------------------------
 * A second comparator with INP driven through 100 ohm steps by 5 mV at 12 ns
 * into the second evaluation phase, after its latch has settled. The charge
-* drawn over the next 15 ns includes the preamp's Miller charge.
+* drawn over the next 15 ns includes the preamp's Miller charge. A second 5 mV
+* step comes with the falling clock, as the DAC moves while the latch resets.
+* The reset kickback draws charge of its own, so the same window of the first
+* reset phase, which has no step, is subtracted.
 
-vcinp  cps 0 pwl(0 {vcm} 79.5n {vcm} 79.6n {vcm+5m})
+vcinp  cps 0 pwl(0 {vcm} 79.5n {vcm} 79.6n {vcm+5m} 98.7n {vcm+5m} 98.8n {vcm+10m})
 vcinn  cns 0 dc {vcm}
 rcinp  cps cinp 100
 rcinn  cns cinn 100
@@ -123,6 +126,9 @@ let t_dec_ns = 1e9*max(max(tp1 - tc1, tn2 - tc2), tp3 - tc3)
 * Input capacitance
 meas tran qcin integ i(vcinp) from=79.4n to=94.5n > /dev/null
 let cin_ff = -1e15*qcin/5m
+meas tran qrst integ i(vcinp) from=98.7n to=113.8n > /dev/null
+meas tran qref integ i(vcinp) from=36.2n to=51.3n > /dev/null
+let cin_reset_ff = -1e15*(qrst - qref)/5m
 
 * Tail headroom, late in a reset phase with the inputs at 0.6 V +- 0.5 mV
 meas tran tail_v avg v(xdut.tail) from=115n to=128n > /dev/null
@@ -138,6 +144,7 @@ let i_total_ua = -1e6*(idut + ibs)
 
 echo "t_dec_ns = $&t_dec_ns"
 echo "cin_ff = $&cin_ff"
+echo "cin_reset_ff = $&cin_reset_ff"
 echo "tail_vds_v = $&tail_vds_v"
 echo "i_preamp_ua = $&i_preamp_ua"
 echo "i_total_ua = $&i_total_ua"
