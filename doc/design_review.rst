@@ -164,7 +164,7 @@ A second reading of the plan, without simulation, raised two more cases.
 The converter bench at tt showed that the falling half of every H-M
 comparison pulls the floating plates of its off trim cells to about -0.3 V,
 where the minimum lv switches conduct, which biases the H-M code by about two
-codes (``doc/notes/trim_plate_leak.md``). A change was proposed that switches
+codes (note "Off trim-cell plates leak in the H-M comparison"). A change was proposed that switches
 one half at a time and only ever raises the lower chain, with the two runs
 trading the switching half. It was reviewed before any of it was built, by
 working cases through the array model with the node loads measured at tt and
@@ -285,3 +285,212 @@ change was built with each fix below.
        ``spice/trim_switch.spice``, so each plate carries one junction.
      - ``benches/nodecap.py`` (off share of the H-M bank) inside
        ``benches/converter.py``
+
+5. Review of the full-scale, first-trial and calibration-noise changes
+======================================================================
+
+The review of the first whole converter (findings V1 to V10 below) led to four
+changes: the bottom plates of H2 and H1 follow the input while the array
+samples (input scaling), the first trial of a conversion is decided on the held
+sample with only L0 of half N moving, a capacitor switched onto the preamp
+outputs while the calibration runs, and smaller repairs of the calibration ties
+and the trim bias. A fresh review worked cases through the changed plan with
+the specification alone, using fourteen one-block ngspice runs and the array
+model. Its findings, and what was done with each, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The calibration capacitor joined to PM and PP through an NMOS switch
+       never connects: the preamp outputs sit at 0.81 V (ss_cold) to 0.92 V
+       (ff_hot), where a 1 um NMOS with its gate at VDDA measures 25 GOhm at
+       ss_cold and 8.7 MOhm at tt.
+     - blocks
+     - A PMOS switch on the output side, its gate driven by CAL_DONE (low
+       while calibrating).
+     - comparator bench with the switch in both states
+   * - D2
+     - The noise target of about 0.1 mV per decision leaves out the kT/C
+       noise that the calibration ties sample on the top plates,
+       sqrt(2kT/C_T) with C_T = 2.70 pF, 49 to 60 uV, shared by the votes of
+       a slot. With it, 2.6 % of power-ups end more than one code off at
+       0.10 mV and 85 C.
+     - blocks
+     - The calibration emulation adds the tie noise once per comparison at
+       each corner's temperature, and the comparator noise in calibration is
+       sized for the 1 % row with it.
+     - ``benches/model_bench.py`` (cal_code_error_p_gt1 and its row)
+   * - D3
+     - More votes in the spare cycles have no room: the controller takes 93
+       of the 100 cycles once the reset synchronizer is in, and five votes
+       on the last three bits need 125.
+     - costs margin
+     - No extra votes. The noise is lowered in the comparator.
+     - ``tests/rtl/tb_sar_ctrl.sv`` (cal_cycle_count)
+   * - D4
+     - Moving the calibration divider's enable to its top grounds VCM and
+       VCMX in every conversion. The off ties then carry the whole swing of
+       TOP and X and leak up to 0.6 LSB at ff_hot once widened, and an X tie
+       holds 1.45 V across it. A converter run of the drafted change at
+       ff_hot missed the boundary rows by 0.63 LSB.
+     - costs margin
+     - The enable stays at the bottom of the divider, so the disabled taps
+       rise to VREF, and the X tap moves to 0.4 VREF. The X ties keep their
+       first size, which settles X1 in about 4 ns at ss_cold. Of the TOP
+       ties only the PMOS is doubled, for ss_cold, because doubling both
+       moved a DC level at ff_hot by one more code. TOP no
+       longer falls below ground once the first trial is decided on the
+       held sample, so holding VCMX low is not needed.
+     - ``benches/converter.py`` at ff_hot (boundary rows, dc_code_error_lsb)
+   * - D5
+     - The input span sits close to 2.10 V once the transistors' own gain is
+       counted, and a drawn top-plate load below the estimate pushes it over.
+     - costs margin
+     - Cs is chosen from the span that the transistors give with the
+       extracted array at every corner.
+     - own rows input_span_v and input_span_mismatch_v
+   * - D6
+     - With 0.911 of the input on the comparator and the LSB there unchanged,
+       the SNDR budget restated at the input closes at 58.08 dB, and the
+       conversion comparator's .noise estimate (0.31 mV at tt, 0.43 mV at
+       ff_hot) would leave 57.2 to 58.0 dB.
+     - costs margin
+     - Open until the error and noise model gives the SNDR row; the
+       conversion comparator needs more preamp gm.
+     - ``benches/model_bench.py`` (sndr_db, listed in ``signoff/pending``)
+   * - D7
+     - The offset trim is found at 0.600 V common mode and used at 0.547 V,
+       where its input-referred value is up to 2.3 % larger, which leaves
+       0.12 LSB of a 10 mV raw offset in conversions.
+     - minor
+     - A converter offset only; no row is affected.
+     - ``benches/converter.py`` DC levels in the mismatch samples
+   * - D8
+     - A capacitor that meets the noise target at ff_hot slows the preamp
+       at ss_cold to 66 to 87 % settled at the strobe.
+     - minor
+     - The step starts from a tied, zero input, so only the gain falls; the
+       noise estimate is divided by the settled fraction.
+     - ``benches/cmpnoise.py``
+
+The review also checked and found right: the span and margin arithmetic of the
+input scaling, the end of sampling (the top switch is open 0.8 ns after SAMPLE
+falls at ss_cold, well before the plates are taken back), the comparator at
+0.547 V common mode, the node voltages of the new first trial over every input
+and edge order (TOP between 0.074 V and 1.240 V), the DNL of the new first
+trial (99th percentile 0.414 LSB after calibration against 0.524 LSB), the
+controller's sequence, the trim-bias enable and the 0.4 VREF tap.
+
+6. Review of the first whole converter
+======================================
+
+The first whole converter was reviewed on its netlists, its controller and the
+waveforms of one clean-clone CI run. Each finding is listed below with the
+repair as built and what covers it. Section 5 is the review of the repairs
+themselves. A row named here is one of ``signoff/colsplit.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - V1
+     - The DAC reaches 0.946 of VREF while the whole input was sampled on
+       TOP, so inputs beyond about +-0.95 V clipped (span of 1.91 V for 1024
+       codes from the sine bench).
+     - blocks
+     - The bottom plates of H2 and H1 (Cs = 6 Cu) follow their half's input
+       through two switches on the boosted gate while the array samples, and
+       their drivers are released until 6 ns after SAMPLE falls
+       (``spice/boot_switch.spice``, ``spice/sw_driver_rel.spice``,
+       ``spice/cs_release.spice``). TOP keeps 0.91 of the input. The model
+       prints the share, the span and the margin in Cu.
+     - rows input_span_v and input_span_mismatch_v (DC levels from -0.99 V to
+       +0.99 V against the pin voltages); ``benches/model_bench.py``
+       (input_scale, span_v, scaling_margin_cu)
+   * - V2
+     - With 0.25 mV rms of comparator noise, a fifth of power-ups end more
+       than one trim code from the optimum.
+     - blocks
+     - See section 5 (D1 to D3, D8) and ``signoff/pending``.
+     - ``benches/model_bench.py`` (cal_code_error_p_gt1)
+   * - V3
+     - In the first trial the falling MSB of half P led the rising plates,
+       so at -0.9 V TOP_P dipped to -0.34 V and the off switches lost up to
+       1.4 mV of the held sample (6.4 LSB with 0.25 ns of skew).
+     - blocks
+     - The first trial is decided on the held sample: half P stays on the
+       sampling pattern and half N raises only L0, the one-unit shift of
+       trial 512 (``rtl/sar_ctrl.sv``). The first large move comes in trial
+       2, once the sign is known, where the high half's MSB falls and the low
+       half only rises. The model takes trial 512's level from W_N(L0).
+     - rows top_min_v, top_over_vdda_v and their mismatch rows;
+       ``benches/dac_skew.sp`` (row skew_charge_lost_lsb);
+       ``tests/rtl/tb_sar_ctrl.sv`` (first_trial_held);
+       ``tests/model/test_dac.py``
+   * - V4
+     - The DC-level and sine rows feed the model the held top plates, so
+       gain, pedestal and clipping are outside the comparison.
+     - costs margin
+     - Open: comes with the error and noise model (``signoff/pending``).
+     - not built yet
+   * - V5
+     - No reset synchronizer: a release near the rising edge could start
+       the calibration from a corrupt slot.
+     - blocks
+     - Two-flip-flop synchronizer with asynchronous assertion; the cycle
+       count (93) runs from the release.
+     - ``tests/rtl/tb_sar_ctrl.sv`` (reset_release_low, _high,
+       _before_rise, reset_mid_conversion_*, reset_mid_calibration,
+       cal_cycle_count); row cal_cycles
+   * - V6
+     - The comparator clock was gated combinationally.
+     - costs margin
+     - Latch-based gate, open while clk is high.
+     - ``tests/rtl/tb_sar_ctrl.sv`` (cmp_clk_gated); the flow rows when the
+       flow is built
+   * - V7
+     - The trim-plate bias divider drew 10 uA from VREF at all times.
+     - minor
+     - A PMOS at the top of the divider enables it only while the off plates
+       are tied (``spice/trim_bias.spice``).
+     - row supply_current_ua
+   * - V8
+     - In a mismatch sample the printed optimum codes were the nominal
+       array's.
+     - minor
+     - In a mismatch sample the converter bench prints no optimum and no
+       model comparison, and says so in its detail file.
+     - ``benches/converter.py`` (converter_detail.txt of a sample)
+   * - V9
+     - The falling half of a boundary comparison took X1 and X2 below
+       ground, where the X ties leaked towards their floating tap.
+     - costs margin
+     - The X tap rises to 0.4 VREF with the 1 um ties kept. Holding the tap
+       low while CAL is low was reviewed and rejected (section 5, D4).
+     - ``benches/converter.py`` at ff_hot (trim codes, model agreement,
+       x_node_min_v)
+   * - V10
+     - The TOP tie measured 8.3 kOhm at ss_cold, the comparator's input
+       capacitance was read in one phase only, and the X-node figures were
+       taken at +-0.9 V.
+     - minor
+     - The PMOS of each TOP tie is doubled to 16 um, since the first size
+       left the H-M code two off the optimum at ss_cold. Doubling the NMOS
+       as well, or a 24 um PMOS, leaked enough at ff_hot to move a DC level
+       by one more code (note "Grounded calibration taps leak in every conversion"). The DC
+       levels run to +-0.99 V, so x_node_max_v and x_switch_max_v cover
+       them. The comparator bench reads its input capacitance in both
+       phases (cin_ff, cin_reset_ff).
+     - ``benches/converter.py`` at ss_cold; ``benches/comparator.sp``

@@ -26,12 +26,13 @@ XR10 R9 REN VSSA rppd w=1u l=3.6u
 XMEN REN CAL VSSA VSSA sg13_lv_nmos w=10u l=0.13u ng=2 as=1.45p ad=1.45p ps=12.9u pd=12.9u
 
 * top-plate ties
-* transmission gates, because neither device alone conducts well at 0.6 V at ss_cold;
-* twice the first size, about 4 kOhm there, equalises the two 2.7 pF top plates
-* within a fifth of a calibration slot
-XMTNP TOP_P CAL VCM VSSA sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=4.58u
+* transmission gates, because neither device alone conducts well at 0.6 V at ss_cold.
+* The PMOS is twice its first size, since 8 um left the H-M code two off the
+* optimum at ss_cold. Wider ties (a 24 um PMOS, or the NMOS doubled as well)
+* leaked the DC levels at +-0.99 V one code further at ff_hot.
+XMTNP TOP_P CAL VCM VSSA sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMTPP TOP_P CALB VCM VDDA sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=9.16u
-XMTNN TOP_N CAL VCM VSSA sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=4.58u
+XMTNN TOP_N CAL VCM VSSA sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMTPN TOP_N CALB VCM VDDA sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=9.16u
 
 * floating-node ties
