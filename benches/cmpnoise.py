@@ -22,7 +22,7 @@ import numpy as np
 F_LOW          = 1e4       # Hz, noise below this acts as offset
 F_HIGH         = 1e11      # Hz
 PER_DECADE     = 20
-TRIM_CODE      = 16
+TRIM_CODE      = 32
 SOURCE_OHMS    = 500.0     # top-plate source as in the comparator testbench
 TOP_PLATE_F    = 3.5e-12
 CHOKE_H        = 1.0
@@ -50,7 +50,7 @@ LATCH_SIDE = ("latch_devices", "latch_calibration", "other")
 
 PORT_NODES = {"INP": "inp", "INN": "inn", "CLK": "clk", "CALM": "calm", "IBIAS": "ibias",
               "OUTP": "outp", "OUTN": "outn", "VDDA": "vdda", "VSSA": "0",
-              "OS4": "os4", "OS3": "os3", "OS2": "os2", "OS1": "os1", "OS0": "os0"}
+              "OS5": "os5", "OS4": "os4", "OS3": "os3", "OS2": "os2", "OS1": "os1", "OS0": "os0"}
 
 
 @dataclasses.dataclass
@@ -316,7 +316,7 @@ def frame(header, netlist, ports, vdd, vcm, clock, calibrate, title):
              "xck2p clk ck1 vddd vddd sg13_lv_pmos w=2u   l=0.13u as=0.58p  ad=0.58p  ps=4.58u pd=4.58u"]
     if has_calm:
         lines.append(f"vcalm calm 0 {vdd if calibrate else 0}")
-    for bit in range(5):
+    for bit in range(6):
         level = vdd if (TRIM_CODE >> bit) & 1 else 0
         lines.append(f"vos{bit} os{bit}s 0 {level}")
         lines.append(f"ros{bit} os{bit}s os{bit} 1k noisy=0")

@@ -57,11 +57,13 @@ ctopn  inn 0   3.5p
 * Trim code
 * ------------------------------------------------------------------------------
 
-vos4   os4s 0 dc {vdd}
+vos5   os5s 0 dc {vdd}
+vos4   os4s 0 dc 0
 vos3   os3s 0 dc 0
 vos2   os2s 0 dc 0
 vos1   os1s 0 dc 0
 vos0   os0s 0 dc 0
+ros5   os5s os5 1k
 ros4   os4s os4 1k
 ros3   os3s os3 1k
 ros2   os2s os2 1k
@@ -72,7 +74,7 @@ ros0   os0s os0 1k
 * Device under test and its loads
 * ------------------------------------------------------------------------------
 
-xdut   inp inn clk os4 os3 os2 os1 os0 ibias outp outn vdda 0 comparator
+xdut   inp inn clk os5 os4 os3 os2 os1 os0 ibias outp outn vdda 0 comparator
 
 xlpn   loadp outp 0    0    sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 xlpp   loadp outp vddd vddd sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -99,7 +101,7 @@ xcck1p cck1 ck0  vddd vddd sg13_lv_pmos w=1u   l=0.13u as=0.29p  ad=0.29p  ps=2.
 xcck2n cclk cck1 0    0    sg13_lv_nmos w=1u   l=0.13u as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
 xcck2p cclk cck1 vddd vddd sg13_lv_pmos w=2u   l=0.13u as=0.58p  ad=0.58p  ps=4.58u pd=4.58u
 
-xcin   cinp cinn cclk os4 os3 os2 os1 os0 ibias coutp coutn vddc 0 comparator
+xcin   cinp cinn cclk os5 os4 os3 os2 os1 os0 ibias coutp coutn vddc 0 comparator
 
 .control
 set num_threads=1
@@ -164,18 +166,21 @@ alter vseqg dc = 0
 alter vcin dc = 0
 destroy all
 
-foreach code 0 1 15 16 17 30 31
+foreach code 0 1 31 32 33 62 63
   let bits = $code
-  let b4 = floor(bits/16)
+  let b5 = floor(bits/32)
+  let b4 = floor(bits/16) - 2*floor(bits/32)
   let b3 = floor(bits/8) - 2*floor(bits/16)
   let b2 = floor(bits/4) - 2*floor(bits/8)
   let b1 = floor(bits/2) - 2*floor(bits/4)
   let b0 = bits - 2*floor(bits/2)
+  let v5 = $supply*b5
   let v4 = $supply*b4
   let v3 = $supply*b3
   let v2 = $supply*b2
   let v1 = $supply*b1
   let v0 = $supply*b0
+  alter vos5 dc = $&v5
   alter vos4 dc = $&v4
   alter vos3 dc = $&v3
   alter vos2 dc = $&v2
@@ -246,17 +251,17 @@ foreach code 0 1 15 16 17 30 31
   set th$code = "$&th"
 end
 
-* Input-referred trim relative to code 16, positive towards OUTP = 1
-let os0  = -1e3*($th0  - $th16)
-let os1  = -1e3*($th1  - $th16)
-let os15 = -1e3*($th15 - $th16)
-let os17 = -1e3*($th17 - $th16)
-let os30 = -1e3*($th30 - $th16)
-let os31 = -1e3*($th31 - $th16)
+* Input-referred trim relative to code 32, positive towards OUTP = 1
+let os0  = -1e3*($th0  - $th32)
+let os1  = -1e3*($th1  - $th32)
+let os31 = -1e3*($th31 - $th32)
+let os33 = -1e3*($th33 - $th32)
+let os62 = -1e3*($th62 - $th32)
+let os63 = -1e3*($th63 - $th32)
 let os_range_lo_mv = os0
-let os_range_hi_mv = os31
-let os_step_mv = max(max(max(os1 - os0, 0 - os15), os17), os31 - os30)
-let os_step_min_mv = min(min(min(os1 - os0, 0 - os15), os17), os31 - os30)
+let os_range_hi_mv = os63
+let os_step_mv = max(max(max(os1 - os0, 0 - os31), os33), os63 - os62)
+let os_step_min_mv = min(min(min(os1 - os0, 0 - os31), os33), os63 - os62)
 echo "os_range_lo_mv = $&os_range_lo_mv"
 echo "os_range_hi_mv = $&os_range_hi_mv"
 echo "os_step_mv = $&os_step_mv"

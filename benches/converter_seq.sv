@@ -3,9 +3,9 @@
 // -----------------------------------------------------------------------------
 `timescale 1ns/1ps
 
-// Port bits, as one 43-bit bus split at bit 32. The ngspice Icarus shim
+// Port bits, as one 44-bit bus split at bit 32. The ngspice Icarus shim
 // handles at most 32 bits per port, so out_hi is declared first and the
-// d_cosim output list reads bus[42] down to bus[0].
+// d_cosim output list reads bus[43] down to bus[0].
 //
 //   in[0]        clk
 //   in[1]        rst_n
@@ -18,16 +18,16 @@
 //   bus[24:14]   dn[10:0]
 //   bus[29:25]   trim_hm[4:0]
 //   bus[34:30]   trim_ml[4:0]
-//   bus[39:35]   trim_os[4:0]
-//   bus[40]      dout_valid
-//   bus[41]      cal_done
-//   bus[42]      cal_error
+//   bus[40:35]   trim_os[5:0]
+//   bus[41]      dout_valid
+//   bus[42]      cal_done
+//   bus[43]      cal_error
 //
 // Log lines, one per event. t_ns is the rising edge at which the event takes
 // effect and cycle counts rising edges from 0 at the first one after reset
 // release, so cal_done shows cycle=CAL_CYCLES.
 //
-//   mode     name=converter cal_cycles=91
+//   mode     name=converter cal_cycles=96
 //   cal_done t_ns= cycle= os= ml= hm= ml1= ml2= hm1= hm2= error=
 //   sample   t_ns= cycle= conv= hold= os= ml= hm=     cycle 0 of a conversion
 //   hold     t_ns= cycle= conv= code=                 hold code on the DAC
@@ -41,7 +41,7 @@ module converter_seq #(
     parameter string MODE = "converter"
 ) (
     input  logic [2:0]  in,
-    output logic [10:0] out_hi,
+    output logic [11:0] out_hi,
     output logic [31:0] out_lo
 );
 
@@ -51,12 +51,14 @@ module converter_seq #(
 
     logic        clk, rst_n, cmp;
     logic        trim_load;
-    logic [4:0]  trim_hm_in, trim_ml_in, trim_os_in;
+    logic [4:0]  trim_hm_in, trim_ml_in;
+    logic [5:0]  trim_os_in;
     logic        hold;
     logic [9:0]  hold_code;
     logic        sample, cal, cmp_clk, dout_valid, cal_done, cal_error;
     logic [10:0] dp, dn;
-    logic [4:0]  trim_hm, trim_ml, trim_os;
+    logic [4:0]  trim_hm, trim_ml;
+    logic [5:0]  trim_os;
     logic [9:0]  dout;
 
     logic [2:0] in_known;
@@ -197,7 +199,7 @@ module converter_seq #(
         trim_load  = 1'b0;
         trim_hm_in = 5'd16;
         trim_ml_in = 5'd16;
-        trim_os_in = 5'd16;
+        trim_os_in = 6'd32;
         hold       = 1'b0;
         hold_code  = '0;
         hold_codes = '{10'd0, 10'd515, 10'd516, 10'd527, 10'd528, 10'd1023};
@@ -207,7 +209,7 @@ module converter_seq #(
     // codes apply from edge 5, and hold drops before the edge that must
     // start the next conversion.
     task automatic hold_sequence(input bit load_next, input logic [4:0] hm,
-                                 input logic [4:0] ml, input logic [4:0] os);
+                                 input logic [4:0] ml, input logic [5:0] os);
         hold      <= 1'b1;
         hold_code <= hold_codes[0];
         @(posedge sample);
@@ -226,7 +228,8 @@ module converter_seq #(
     endtask
 
     initial begin
-        logic [4:0] os_cal, ml_cal, hm_cal;
+        logic [4:0] ml_cal, hm_cal;
+        logic [5:0] os_cal;
 
         @(posedge cal_done);
         @(posedge clk);

@@ -90,7 +90,7 @@ xbdn2    slow    dn2     vddd vssa buf2
 xbdn1    sdn1    dn1     vddd vssa buf2
 xbdn0    slow    dn0     vddd vssa buf2
 
-* trims at mid-code (16), offset trim at 16
+* trims at mid-code (16), offset trim at 32
 xbhm4 shigh hm4 vddd vssa buf2
 xbhm3 slow  hm3 vddd vssa buf2
 xbhm2 slow  hm2 vddd vssa buf2
@@ -101,7 +101,8 @@ xbml3 slow  ml3 vddd vssa buf2
 xbml2 slow  ml2 vddd vssa buf2
 xbml1 slow  ml1 vddd vssa buf2
 xbml0 slow  ml0 vddd vssa buf2
-xbos4 shigh os4 vddd vssa buf2
+xbos5 shigh os5 vddd vssa buf2
+xbos4 slow  os4 vddd vssa buf2
 xbos3 slow  os3 vddd vssa buf2
 xbos2 slow  os2 vddd vssa buf2
 xbos1 slow  os1 vddd vssa buf2
@@ -114,7 +115,7 @@ xbos0 slow  os0 vddd vssa buf2
 xcore vinp vinn vref vdda vssa sample cal cmp_clk
 + dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ hm4 hm3 hm2 hm1 hm0 ml4 ml3 ml2 ml1 ml0 os4 os3 os2 os1 os0
++ hm4 hm3 hm2 hm1 hm0 ml4 ml3 ml2 ml1 ml0 os5 os4 os3 os2 os1 os0
 + cmpp cmpn sar_core
 
 .control

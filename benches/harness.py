@@ -32,9 +32,9 @@ OUTPUT_BITS = (["SAMPLE", "CAL", "CMP_CLK"]
                + [f"DN{i}" for i in range(11)]
                + [f"TRIM_HM{i}" for i in range(5)]
                + [f"TRIM_ML{i}" for i in range(5)]
-               + [f"TRIM_OS{i}" for i in range(5)]
+               + [f"TRIM_OS{i}" for i in range(6)]
                + ["DOUT_VALID", "CAL_DONE", "CAL_ERROR"])
-CORE_INPUTS = OUTPUT_BITS[:40]
+CORE_INPUTS = OUTPUT_BITS[:-3]
 SAVED = ["v(xcore.top_p)", "v(xcore.top_n)", "v(xcore.x1_p)", "v(xcore.x1_n)",
          "v(xcore.x2_p)", "v(xcore.x2_n)", "i(VDDA)", "i(VREFSRC)", "v(VINP)", "v(VINN)"]
 
@@ -84,8 +84,8 @@ def env_cap():
 def core_ports():
     ports = ["VINP", "VINN", "VREF", "VDDA", "VSSA", "SAMPLE", "CAL", "CMP_CLK"]
     ports += [f"DP{i}" for i in range(10, -1, -1)] + [f"DN{i}" for i in range(10, -1, -1)]
-    for bank in ("TRIM_HM", "TRIM_ML", "TRIM_OS"):
-        ports += [f"{bank}{i}" for i in range(4, -1, -1)]
+    for bank, width in (("TRIM_HM", 5), ("TRIM_ML", 5), ("TRIM_OS", 6)):
+        ports += [f"{bank}{i}" for i in range(width - 1, -1, -1)]
     return ports + ["CMPP", "CMPN"]
 
 

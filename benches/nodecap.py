@@ -41,8 +41,8 @@ def deck_text(header, netlist, core, trim_code, vdd, differential=0.0, common=VC
     for bank in ("TRIM_HM", "TRIM_ML"):
         for bit in range(5):
             levels[f"{bank}{bit}"] = vdd if (trim_code >> bit) & 1 else 0
-    for bit in range(5):
-        levels[f"TRIM_OS{bit}"] = vdd if bit == 4 else 0
+    for bit in range(6):
+        levels[f"TRIM_OS{bit}"] = vdd if bit == 5 else 0
     for name, value in levels.items():
         lines.append(f"V{name} {name} 0 {value}")
     lines.append("XCORE " + " ".join(core_ports()) + " sar_core")

@@ -8,7 +8,7 @@ module seq_dryrun;
     logic        clk   = 1'b0;
     logic        rst_n = 1'b0;
     logic        cmp   = 1'b0;
-    logic [10:0] out_hi;
+    logic [11:0] out_hi;
     logic [31:0] out_lo;
     real         period_ns, reset_ns, stop_ns, reset2_ns, reset2_end_ns;
 

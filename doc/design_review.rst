@@ -314,8 +314,9 @@ model. Its findings, and what was done with each, are below.
        ss_cold and 8.7 MOhm at tt.
      - blocks
      - A PMOS switch on the output side, its gate driven by CAL_DONE (low
-       while calibrating).
-     - comparator bench with the switch in both states
+       while calibrating). Later replaced by a grounding switch on each
+       plate, and then not built on the findings of section 7.
+     - not built (section 7)
    * - D2
      - The noise target of about 0.1 mV per decision leaves out the kT/C
        noise that the calibration ties sample on the top plates,
@@ -423,8 +424,14 @@ themselves. A row named here is one of ``signoff/colsplit.toml``.
      - With 0.25 mV rms of comparator noise, a fifth of power-ups end more
        than one trim code from the optimum.
      - blocks
-     - See section 5 (D1 to D3, D8) and ``signoff/pending``.
-     - ``benches/model_bench.py`` (cal_code_error_p_gt1)
+     - Open. The votes of attempt 1 are built, and 300 fF on the latch
+       nodes lowered the estimate at tt from 354 uV to 228 uV and the share
+       of power-ups more than one code off from 0.46 to 0.24 (model bench at
+       tt of 2026-12-24, schematic comparator with six trim bits; 0.15 at
+       ss_cold, 0.39 at ff_hot). The calibration mode of section 7 was
+       reviewed and not built. The row stays in ``signoff/pending`` with its
+       three attempts.
+     - ``benches/model_bench.py`` (cal_code_error_p_gt1, row cal_noise_share)
    * - V3
      - In the first trial the falling MSB of half P led the rising plates,
        so at -0.9 V TOP_P dipped to -0.34 V and the off switches lost up to
@@ -450,7 +457,8 @@ themselves. A row named here is one of ``signoff/colsplit.toml``.
        the calibration from a corrupt slot.
      - blocks
      - Two-flip-flop synchronizer with asynchronous assertion; the cycle
-       count (93) runs from the release.
+       count (96 since the sixth offset-trim bit, section 7) runs from the
+       release.
      - ``tests/rtl/tb_sar_ctrl.sv`` (reset_release_low, _high,
        _before_rise, reset_mid_conversion_*, reset_mid_calibration,
        cal_cycle_count); row cal_cycles
@@ -489,8 +497,117 @@ themselves. A row named here is one of ``signoff/colsplit.toml``.
      - The PMOS of each TOP tie is doubled to 16 um, since the first size
        left the H-M code two off the optimum at ss_cold. Doubling the NMOS
        as well, or a 24 um PMOS, leaked enough at ff_hot to move a DC level
-       by one more code (note "Grounded calibration taps leak in every conversion"). The DC
-       levels run to +-0.99 V, so x_node_max_v and x_switch_max_v cover
-       them. The comparator bench reads its input capacitance in both
-       phases (cin_ff, cin_reset_ff).
+       by one more code (note "Grounded calibration taps leak in every
+       conversion"). The DC levels run to +-0.99 V, so x_node_max_v and
+       x_switch_max_v cover them. The comparator bench reads its input
+       capacitance in both phases (cin_ff, cin_reset_ff).
      - ``benches/converter.py`` at ss_cold; ``benches/comparator.sp``
+
+7. Review of the comparator's calibration mode and sixth trim bit
+=================================================================
+
+Three comparator changes were proposed for findings V2 and the offset reach
+(doc/comparator.md, sections 4 and 5): 300 fF of cap_cmim on each latch node
+XN and XP at all times, a calibration mode in which a new input CALM grounds
+600 fF on each preamp output through its own 10 um switch, and a sixth
+offset-trim bit of the same step. A fresh review worked cases through them
+from the specification and the changed plan alone, with one-block ngspice
+runs of the comparator at the three corners, the calibration emulation of the
+array model, and the controller's RTL. Where the emulation needed node loads
+that no run had yet measured, it used estimates, and the figures below say
+so. Its findings, and what was done with each, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - CALM has no source. The controller's CAL is a pulse of one cycle in
+       each calibration slot, not a level over the calibration, so CALM
+       would need a register of its own (high while the controller is not
+       converting).
+     - blocks
+     - The calibration mode is not built (C2), so the comparator has no
+       CALM input.
+     - nothing to cover; ``spice/comparator.spice`` has no CALM port
+   * - C2
+     - The noise budget misses the 1 % row even at the proposal's own
+       figures. The ties' kT/C on the top plates is sampled once a slot and
+       shared by the votes of that slot. In the emulation, with estimated
+       node loads, the ties alone (63 uV) leave 0.27 % of power-ups more
+       than one code off, with 50 uV of comparator noise added 0.75 %, and
+       with the proposal's 92 uV at ff_hot 2.45 %.
+     - blocks
+     - Not built. Meeting the row needs about 50 uV of comparator noise at
+       ff_hot in calibration, or a fresh tie for every vote, which costs
+       about 32 more cycles than the 100 allowed. The row cal_noise_share
+       stays in ``signoff/pending`` with this as its third attempt.
+     - ``benches/model_bench.py`` (cal_code_error_p_gt1, listed in
+       ``signoff/pending``)
+   * - C3
+     - With a 6-bit offset search the calibration takes one more
+       comparison of three cycles: cal_done rises on the 96th rising edge
+       after the first one that follows the release of reset, and the
+       bench that counts edges from that first one sees 97.
+     - minor
+     - CAL_CYCLES is 96, counted from edge 0, the first rising edge after
+       the release (``rtl/sar_ctrl.sv``), within the 100 allowed.
+     - ``tests/rtl/tb_sar_ctrl.sv`` (cal_cycle_count, cal_sequence); row
+       cal_cycles
+   * - C4
+     - With CALM's 600 fF on PM and PP the preamp is only about 63 %
+       settled at the strobe at ss_cold, and a step left from the slot
+       before gives wrong decisions. Switching the bottom plates on the
+       falling edge of slot B would give the preamp more time.
+     - blocks
+     - The calibration mode is not built (C2).
+     - nothing to cover
+   * - C5
+     - The 32-unit sinks of the sixth bit have about 0.8 pF of gate, which
+       they charge from TREF when they turn on. The review estimated a dip
+       of TREF from 291 mV to 208 mV at ss_cold and an error of 0.61 trim
+       steps at the strobe 156 ns after the code change.
+     - costs margin
+     - Measured in place of the estimate: in a transient of the comparator
+       with its bias at ss_cold, the worst of the 62 code changes the offset
+       search can make (32 to 16) dips TREF to 208 mV and is 0.021 steps off
+       at the strobe, and every change is within 0.1 step. TREF carries no
+       decoupling capacitor.
+     - one run outside CI, doc/comparator.md section 4.1; the converter
+       bench's trim codes at every corner
+   * - C6
+     - In conversions CALM's capacitors float behind their open switches and
+       pump charge into PM and PP at each strobe.
+     - costs margin
+     - The calibration mode is not built (C2).
+     - nothing to cover
+   * - C7
+     - Checked and found right: with 300 fF on XN and XP the comparator
+       decides on 1 mV in 2.95 ns, 4.3 ns at worst at ss_cold, within the
+       10 ns budget, and draws 6.4 to 7.2 uA more at 1 MS/s.
+     - none
+     - The latch capacitors are built (``spice/comparator.spice``). With
+       the sixth trim bit as well, the comparator bench of 2026-12-24 reads
+       1.85 ns at tt and 3.22 ns at ss_cold, and the converter bench 41.3 uA
+       at tt (schematic blocks, extracted array).
+     - ``benches/comparator.sp`` (t_dec_ns); rows supply_current_ua and
+       the converter rows at every corner
+   * - C8
+     - The offset code shared the boundary searches' 5-bit datapath, so a
+       sixth bit would wrap, and the saturation flags at 0 and 31 would be
+       wrong for it.
+     - blocks
+     - The offset code and its run are 6 bits wide, start at 32, and flag
+       cal_error at 0 and 63; the boundary searches keep 5 bits and flag
+       at 0 and 31 (``rtl/sar_ctrl.sv``).
+     - ``tests/rtl/tb_sar_ctrl.sv`` (os_saturate_high, os_saturate_low,
+       os_mid_31, os_mid_32, cal_error_stuck_low)
+
+Of the three changes, the latch capacitors and the sixth trim bit are built,
+and the calibration mode is not. The comparator's figures with both built are
+in doc/comparator.md.

@@ -10,7 +10,7 @@ module sar_ctrl (
     input  logic        trim_load,
     input  logic [4:0]  trim_hm_in,
     input  logic [4:0]  trim_ml_in,
-    input  logic [4:0]  trim_os_in,
+    input  logic [5:0]  trim_os_in,
     input  logic        hold,
     input  logic [9:0]  hold_code,
     output logic        sample,
@@ -20,7 +20,7 @@ module sar_ctrl (
     output logic [10:0] dn,
     output logic [4:0]  trim_hm,
     output logic [4:0]  trim_ml,
-    output logic [4:0]  trim_os,
+    output logic [5:0]  trim_os,
     output logic [9:0]  dout,
     output logic        dout_valid,
     output logic        cal_done,
@@ -31,10 +31,10 @@ module sar_ctrl (
     // Constants
     // =========================================================================
 
-    // Rising edges from the first edge after reset release to cal_done
-    // (2 in the reset synchronizer, offset 5 x 3, then four boundary runs
-    // of 3 x 3 + 2 x 5).
-    localparam int CAL_CYCLES = 93;
+    // cal_done rises on this rising edge, counting from edge 0, the first
+    // one after rst_n is released: 2 in the reset synchronizer, offset
+    // 6 x 3, then four boundary runs of 3 x 3 + 2 x 5.
+    localparam int CAL_CYCLES = 96;
 
     localparam logic [2:0] MODE_OS   = 3'd0,
                            MODE_ML1  = 3'd1,
@@ -58,7 +58,13 @@ module sar_ctrl (
                             PAT_HM_HI  = 11'b100_0010_0000,
                             PAT_FIRST  = 11'b100_0000_0010;
 
-    localparam logic [4:0] TRIM_MID = 5'd16;
+    // the offset search is 6 bits wide, the boundary searches 5
+    localparam logic [4:0] TRIM_MID      = 5'd16,
+                           TRIM_MAX      = 5'd31;
+    localparam logic [5:0] OS_MID        = 6'd32,
+                           OS_MAX        = 6'd63;
+    localparam logic [9:0] MASK_OS       = 10'b00001_00000,
+                           MASK_BOUNDARY = 10'b00000_10000;
 
     // =========================================================================
     // State
@@ -71,7 +77,8 @@ module sar_ctrl (
     logic [3:0]  count;         // slot phase in calibration, cycle in conversion
     logic [9:0]  mask;          // trial bit, one-hot
     logic [9:0]  sar;
-    logic [4:0]  code_hm, code_ml, code_os;
+    logic [4:0]  code_hm, code_ml;
+    logic [5:0]  code_os;
     logic [4:0]  run_first;     // result of run 1 of a boundary search
     logic [1:0]  votes;
     logic        cmp_en;
@@ -83,7 +90,8 @@ module sar_ctrl (
     // =========================================================================
 
     logic [10:0] pat_p_sample, pat_n_sample, pat_p_switch, pat_n_switch;
-    logic [4:0]  code_cal, run_code, run_next, run_mean;
+    logic [5:0]  code_cal, run_code, run_next;
+    logic [4:0]  run_mean;
     logic [5:0]  run_sum;
     logic        voted, decision, keep, run_end, run_bad;
 
@@ -112,8 +120,8 @@ module sar_ctrl (
         endcase
 
         case (mode)
-            MODE_ML1, MODE_ML2: code_cal = code_ml;
-            MODE_HM1, MODE_HM2: code_cal = code_hm;
+            MODE_ML1, MODE_ML2: code_cal = {1'b0, code_ml};
+            MODE_HM1, MODE_HM2: code_cal = {1'b0, code_hm};
             default:            code_cal = code_os;
         endcase
     end
@@ -128,12 +136,14 @@ module sar_ctrl (
 
     // comparator high means the code is too high, except in the second runs
     assign keep     = (mode == MODE_ML2 || mode == MODE_HM2) ? decision : ~decision;
-    assign run_code = keep ? code_cal : (code_cal & ~mask[4:0]);
-    assign run_next = run_code | (mask[4:0] >> 1);
+    assign run_code = keep ? code_cal : (code_cal & ~mask[5:0]);
+    assign run_next = run_code | (mask[5:0] >> 1);
     assign run_end  = (mode != MODE_CONV) && mask[0]
                    && ((count == SLOT_C && !voted) || count == SLOT_V2);
-    assign run_bad  = (run_code == 5'd0) || (run_code == 5'd31);
-    assign run_sum  = {1'b0, run_first} + {1'b0, run_code} + 6'd1;
+    assign run_bad  = (mode == MODE_OS)
+                    ? (run_code == 6'd0 || run_code == OS_MAX)
+                    : (run_code == 6'd0 || run_code == {1'b0, TRIM_MAX});
+    assign run_sum  = {1'b0, run_first} + run_code + 6'd1;
     assign run_mean = run_sum[5:1];
 
     // =========================================================================
@@ -173,11 +183,11 @@ module sar_ctrl (
         if (!rst_sync_n) begin
             mode         <= MODE_OS;
             count        <= SLOT_INIT;
-            mask         <= 10'b00000_10000;
+            mask         <= MASK_OS;
             sar          <= '0;
             code_hm      <= TRIM_MID;
             code_ml      <= TRIM_MID;
-            code_os      <= TRIM_MID;
+            code_os      <= OS_MID;
             run_first    <= '0;
             votes        <= '0;
             cmp_en       <= 1'b0;
@@ -236,8 +246,8 @@ module sar_ctrl (
                         dp     <= pat_p_sample;
                         dn     <= pat_n_sample;
                         case (mode)
-                            MODE_ML1, MODE_ML2: code_ml <= run_next;
-                            MODE_HM1, MODE_HM2: code_hm <= run_next;
+                            MODE_ML1, MODE_ML2: code_ml <= run_next[4:0];
+                            MODE_HM1, MODE_HM2: code_hm <= run_next[4:0];
                             default:            code_os <= run_next;
                         endcase
                     end else begin
@@ -246,7 +256,7 @@ module sar_ctrl (
                         count        <= SLOT_A;
                         cmp_en       <= 1'b0;
                         cal          <= 1'b1;
-                        mask         <= 10'b00000_10000;
+                        mask         <= MASK_BOUNDARY;
                         searches_bad <= searches_bad | run_bad;
                         case (mode)
                             MODE_OS: begin
@@ -256,7 +266,7 @@ module sar_ctrl (
                                 dn      <= PAT_ML_HI;
                             end
                             MODE_ML1: begin
-                                run_first <= run_code;
+                                run_first <= run_code[4:0];
                                 code_ml   <= TRIM_MID;
                                 mode      <= MODE_ML2;
                                 dp        <= PAT_ML_HI;
@@ -269,7 +279,7 @@ module sar_ctrl (
                                 dn      <= PAT_HM_HI;
                             end
                             MODE_HM1: begin
-                                run_first <= run_code;
+                                run_first <= run_code[4:0];
                                 code_hm   <= TRIM_MID;
                                 mode      <= MODE_HM2;
                                 dp        <= PAT_HM_HI;

@@ -2,7 +2,7 @@
 * comparator.spice   preamp, StrongARM latch, hold latch, offset trim
 * ==============================================================================
 
-.subckt comparator INP INN CLK OS4 OS3 OS2 OS1 OS0 IBIAS OUTP OUTN VDDA VSSA
+.subckt comparator INP INN CLK OS5 OS4 OS3 OS2 OS1 OS0 IBIAS OUTP OUTN VDDA VSSA
 
 * ------------------------------------------------------------------------------
 * Preamp
@@ -32,6 +32,12 @@ xmrlp   LP    CLK   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps
 xmrxn   XN    CLK   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ reset, clears memory
 xmrxp   XP    CLK   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ reset, clears memory
 
+* About 300 fF on each of XN and XP stretches the latch's integration window from
+* 12-32 ps to 0.5-1.7 ns, which filters the preamp's noise above a few hundred MHz
+* and lowers the latch's own. It costs about 7 uA of reset charge at 1 MS/s.
+xcxn    XN    VSSA  cap_cmim w=14.14u l=14.14u
+xcxp    XP    VSSA  cap_cmim w=14.14u l=14.14u
+
 * ------------------------------------------------------------------------------
 * Hold latch
 * ------------------------------------------------------------------------------
@@ -58,7 +64,7 @@ xmond   OUTN  OUTP  NON  VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps
 * ------------------------------------------------------------------------------
 * Every bit has a binary-weighted current sink on each preamp output, and the
 * bit turns on the PM sink when set and the PP sink when clear. The trim thus
-* spans -31 to +31 units in steps of 2. Both sinks stay connected so that PM
+* spans -63 to +63 units in steps of 2. Both sinks stay connected so that PM
 * and PP carry equal capacitance at every code, because the latch kickback
 * turns any difference into offset. The reference leg uses rppd while the
 * preamp current comes from rhigh. Their ratio falls with temperature and
@@ -73,6 +79,7 @@ xmtp1   PM    GP1   VSSA VSSA sg13_lv_nmos w=1u l=4u ng=2 as=0.29p ad=0.29p ps=2
 xmtp2   PM    GP2   VSSA VSSA sg13_lv_nmos w=2u l=4u ng=4 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 4 units
 xmtp3   PM    GP3   VSSA VSSA sg13_lv_nmos w=4u l=4u ng=8 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 8 units
 xmtp4   PM    GP4   VSSA VSSA sg13_lv_nmos w=8u l=4u ng=16 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 16 units
+xmtp5   PM    GP5   VSSA VSSA sg13_lv_nmos w=16u l=4u ng=32 as=4.64p ad=4.64p ps=32.58u pd=32.58u $ 32 units
 
 * Sinks on PP, bit clear
 xmtn0   PP    GN0   VSSA VSSA sg13_lv_nmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ 1 unit
@@ -80,6 +87,7 @@ xmtn1   PP    GN1   VSSA VSSA sg13_lv_nmos w=1u l=4u ng=2 as=0.29p ad=0.29p ps=2
 xmtn2   PP    GN2   VSSA VSSA sg13_lv_nmos w=2u l=4u ng=4 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 4 units
 xmtn3   PP    GN3   VSSA VSSA sg13_lv_nmos w=4u l=4u ng=8 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 8 units
 xmtn4   PP    GN4   VSSA VSSA sg13_lv_nmos w=8u l=4u ng=16 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 16 units
+xmtn5   PP    GN5   VSSA VSSA sg13_lv_nmos w=16u l=4u ng=32 as=4.64p ad=4.64p ps=32.58u pd=32.58u $ 32 units
 
 * Sink gate switches
 xmgp0   GP0   OS0  TREF VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -102,6 +110,10 @@ xmgp4   GP4   OS4  TREF VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=
 xmzp4   GP4   OSB4 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmgn4   GN4   OSB4 TREF VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmzn4   GN4   OS4  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmgp5   GP5   OS5  TREF VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmzp5   GP5   OSB5 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmgn5   GN5   OSB5 TREF VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmzn5   GN5   OS5  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * Code inverters
 xmi0n   OSB0  OS0   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -114,5 +126,7 @@ xmi3n   OSB3  OS3   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps
 xmi3p   OSB3  OS3   VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmi4n   OSB4  OS4   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmi4p   OSB4  OS4   VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmi5n   OSB5  OS5   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmi5p   OSB5  OS5   VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 .ends comparator

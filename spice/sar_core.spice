@@ -7,7 +7,7 @@
 + DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN10
 + DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 + TRIM_HM4 TRIM_HM3 TRIM_HM2 TRIM_HM1 TRIM_HM0 TRIM_ML4 TRIM_ML3 TRIM_ML2 TRIM_ML1 TRIM_ML0
-+ TRIM_OS4 TRIM_OS3 TRIM_OS2 TRIM_OS1 TRIM_OS0 CMPP CMPN
++ TRIM_OS5 TRIM_OS4 TRIM_OS3 TRIM_OS2 TRIM_OS1 TRIM_OS0 CMPP CMPN
 
 * capacitor array
 XARRAY
@@ -31,7 +31,7 @@ XCALVCM VREF CAL TOP_P X1_P X2_P TOP_N X1_N X2_N VDDA VSSA cal_vcm
 XTRIMBIAS VREF SAMPLE CAL VB TIEB VDDA VSSA trim_bias
 
 * comparator and its bias
-XCMP TOP_P TOP_N CMP_CLK TRIM_OS4 TRIM_OS3 TRIM_OS2 TRIM_OS1 TRIM_OS0 IBIAS CMPP CMPN VDDA VSSA comparator
+XCMP TOP_P TOP_N CMP_CLK TRIM_OS5 TRIM_OS4 TRIM_OS3 TRIM_OS2 TRIM_OS1 TRIM_OS0 IBIAS CMPP CMPN VDDA VSSA comparator
 XBIAS IBIAS VDDA VSSA bias
 
 * bottom-plate drivers, half P

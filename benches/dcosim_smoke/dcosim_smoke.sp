@@ -35,8 +35,8 @@ vcmp cmp 0 {vdd}
 ain [clk rst_n cmp] [d_clk d_rst_n d_cmp] bridge_in
 .model bridge_in adc_bridge in_low=0.5 in_high=0.7 rise_delay=50p fall_delay=50p
 
-* input list is in[2:0] and output list bus[42:0], most significant bit first
-aseq [d_cmp d_rst_n d_clk] [d_cal_error d_cal_done d_dout_valid d_trim_os4
+* input list is in[2:0] and output list bus[43:0], most significant bit first
+aseq [d_cmp d_rst_n d_clk] [d_cal_error d_cal_done d_dout_valid d_trim_os5 d_trim_os4
 + d_trim_os3 d_trim_os2 d_trim_os1 d_trim_os0 d_trim_ml4 d_trim_ml3 d_trim_ml2
 + d_trim_ml1 d_trim_ml0 d_trim_hm4 d_trim_hm3 d_trim_hm2 d_trim_hm1 d_trim_hm0
 + d_dn10 d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_dp10
@@ -45,12 +45,12 @@ aseq [d_cmp d_rst_n d_clk] [d_cal_error d_cal_done d_dout_valid d_trim_os4
 .model sequencer d_cosim simulation="ivlng" delay=100p
 + sim_args=["converter_seq.vvp" "+log+converter_seq.log" "+mode_converter"]
 
-aout [d_cal_error d_cal_done d_dout_valid d_trim_os4 d_trim_os3 d_trim_os2
+aout [d_cal_error d_cal_done d_dout_valid d_trim_os5 d_trim_os4 d_trim_os3 d_trim_os2
 + d_trim_os1 d_trim_os0 d_trim_ml4 d_trim_ml3 d_trim_ml2 d_trim_ml1 d_trim_ml0
 + d_trim_hm4 d_trim_hm3 d_trim_hm2 d_trim_hm1 d_trim_hm0 d_dn10 d_dn9 d_dn8
 + d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_dp10 d_dp9 d_dp8 d_dp7
 + d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_cmp_clk d_cal d_sample]
-+ [cal_error cal_done dout_valid trim_os4 trim_os3 trim_os2 trim_os1 trim_os0
++ [cal_error cal_done dout_valid trim_os5 trim_os4 trim_os3 trim_os2 trim_os1 trim_os0
 + trim_ml4 trim_ml3 trim_ml2 trim_ml1 trim_ml0 trim_hm4 trim_hm3 trim_hm2
 + trim_hm1 trim_hm0 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dp10 dp9 dp8
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 cmp_clk cal sample] bridge_out
@@ -70,6 +70,7 @@ xn out in 0   0   sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.
 xi_cal_error cal_error cal_error_b vdda inv
 xi_cal_done cal_done cal_done_b vdda inv
 xi_dout_valid dout_valid dout_valid_b vdda inv
+xi_trim_os5 trim_os5 trim_os5_b vdda inv
 xi_trim_os4 trim_os4 trim_os4_b vdda inv
 xi_trim_os3 trim_os3 trim_os3_b vdda inv
 xi_trim_os2 trim_os2 trim_os2_b vdda inv

@@ -54,7 +54,7 @@ expect() {
         exit 1
     fi
 }
-expect cal_cycle 91
+expect cal_cycle 96
 expect cal_error 1
 expect code_os 0
 expect code_ml 16
@@ -62,7 +62,7 @@ expect code_hm 16
 expect run_ml1 0
 expect run_ml2 31
 expect dout_first 1023
-expect dout_first_cycle 106
+expect dout_first_cycle 111
 expect hold_steps 6
 expect hold_spacing 3
 echo "dcosim_smoke: pass"

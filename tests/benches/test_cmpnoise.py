@@ -251,11 +251,11 @@ def test_failed_run_raises(tmp_path):
 
 def test_ports_and_instance(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt comparator INP INN CLK CALM OS4 OS3 OS2 OS1 OS0 IBIAS OUTP OUTN\n"
+    netlist.write_text(".subckt comparator INP INN CLK CALM OS5 OS4 OS3 OS2 OS1 OS0 IBIAS OUTP OUTN\n"
                        "+ VDDA VSSA\n.ends comparator\n")
     ports = cmpnoise.subckt_ports(netlist)
     assert ports[-2:] == ["VDDA", "VSSA"]
-    assert cmpnoise.dut_line(ports).startswith("xdut inp inn clk calm os4")
+    assert cmpnoise.dut_line(ports).startswith("xdut inp inn clk calm os5 os4")
     deck = cmpnoise.preamp_deck("header.spice", netlist, ports, 1.2, 0.6, calibrate=True)
     assert ".option sparse" in deck and "klu" not in deck.lower()
     assert "vcalm calm 0 1.2" in deck
@@ -271,6 +271,6 @@ def test_unknown_port_and_missing_subckt_fail(tmp_path):
 
 
 def test_calibration_needs_calm(tmp_path):
-    ports = ["INP", "INN", "CLK", "OS4", "OS3", "OS2", "OS1", "OS0", "IBIAS", "OUTP", "OUTN", "VDDA", "VSSA"]
+    ports = ["INP", "INN", "CLK", "OS5", "OS4", "OS3", "OS2", "OS1", "OS0", "IBIAS", "OUTP", "OUTN", "VDDA", "VSSA"]
     with pytest.raises(ValueError, match="CALM"):
         cmpnoise.preamp_deck("header.spice", "cells.spice", ports, 1.2, 0.6, calibrate=True)

@@ -8,9 +8,9 @@ module tb_converter_seq;
     localparam real PERIOD = 62.5;
 
     logic [2:0]  in = 3'b100;       // cmp high, reset, clock low
-    logic [10:0] out_hi;
+    logic [11:0] out_hi;
     logic [31:0] out_lo;
-    logic [42:0] bus;
+    logic [43:0] bus;
 
     assign bus = {out_hi, out_lo};
 
@@ -46,23 +46,23 @@ module tb_converter_seq;
 
     initial begin
         #5;
-        check("bus_reset_map", bus === {3'b000, 5'd16, 5'd16, 5'd16, 11'b100_0000_0000,
+        check("bus_reset_map", bus === {3'b000, 6'd32, 5'd16, 5'd16, 11'b100_0000_0000,
                                         11'b100_0000_0000, 3'b000},
               $sformatf("bus=%b", bus));
 
         #185 in[1] = 1'b1;
-        wait (bus[41] === 1'b1);
+        wait (bus[42] === 1'b1);
         #1;
-        check("bus_cal_done", bus[42] === 1'b1 && bus[0] === 1'b1 && bus[1] === 1'b0
-                              && bus[39:35] === 5'd0 && bus[29:25] === 5'd16,
+        check("bus_cal_done", bus[43] === 1'b1 && bus[0] === 1'b1 && bus[1] === 1'b0
+                              && bus[40:35] === 6'd0 && bus[29:25] === 5'd16,
               $sformatf("bus=%b", bus));
-        check("clock_edges_filtered", dut.cycle == 93 && edges == 97,
+        check("clock_edges_filtered", dut.cycle == 96 && edges == 100,
               $sformatf("cycle=%0d edges=%0d", dut.cycle, edges));
 
         // first normal conversion, comparator high keeps every bit
-        wait (bus[40] === 1'b1);
+        wait (bus[41] === 1'b1);
         #1;
-        check("bus_dout_valid", dut.dout == 10'd1023 && dut.cycle == 108,
+        check("bus_dout_valid", dut.dout == 10'd1023 && dut.cycle == 111,
               $sformatf("dout=%0d cycle=%0d", dut.dout, dut.cycle));
 
         // hold conversion: dn follows hold_code, dp its complement

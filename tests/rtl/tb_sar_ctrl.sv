@@ -27,12 +27,14 @@ module tb_sar_ctrl;
     logic        rst_n;
     logic        cmp = 1'b0;
     logic        trim_load = 1'b0;
-    logic [4:0]  trim_hm_in = '0, trim_ml_in = '0, trim_os_in = '0;
+    logic [4:0]  trim_hm_in = '0, trim_ml_in = '0;
+    logic [5:0]  trim_os_in = '0;
     logic        hold = 1'b0;
     logic [9:0]  hold_code = '0;
     logic        sample, cal, cmp_clk, dout_valid, cal_done, cal_error;
     logic [10:0] dp, dn;
-    logic [4:0]  trim_hm, trim_ml, trim_os;
+    logic [4:0]  trim_hm, trim_ml;
+    logic [5:0]  trim_os;
     logic [9:0]  dout;
 
     sar_ctrl dut (.*);
@@ -304,13 +306,14 @@ module tb_sar_ctrl;
     // Tests
     // =========================================================================
 
-    localparam int EXPECT_CAL_CYCLES = 93;
+    localparam int EXPECT_CAL_CYCLES = 96;
 
     string phase_names[3] = '{"low", "high", "before_rise"};
 
     int  conv_errors, timing_errors, hold_errors, load_errors;
     int  start_edge, valid_edge, conv_pulses;
     int  os_clean, ml_clean, hm_clean;
+    int  mid_codes[2] = '{31, 32};
     real inputs[$];
     int  expected[$];
 
@@ -342,7 +345,7 @@ module tb_sar_ctrl;
         check("cal_cycle_count", done_edge == EXPECT_CAL_CYCLES
                                  && dut.CAL_CYCLES == EXPECT_CAL_CYCLES,
               $sformatf("cal_done after %0d cycles", done_edge));
-        check("cal_sequence", cal_pulses == 25 && cmp_pulses == 41 && long_cal == 0
+        check("cal_sequence", cal_pulses == 26 && cmp_pulses == 42 && long_cal == 0
                               && sample_before_done == 0 && bad_patterns == 0
                               && isolation_errors == 0,
               $sformatf("cal=%0d cmp=%0d long=%0d sample=%0d bad=%0d isolation=%0d",
@@ -452,7 +455,7 @@ module tb_sar_ctrl;
         load_errors = 0;
         trim_hm_in = 5'd5;
         trim_ml_in = 5'd7;
-        trim_os_in = 5'd9;
+        trim_os_in = 6'd41;
         wait_edges(2);          // cycle 1 of the next conversion
         trim_load = 1'b1;
         repeat (14) begin
@@ -464,10 +467,10 @@ module tb_sar_ctrl;
             load_errors++;
         wait_edges(1);          // cycle 0
         trim_load = 1'b0;
-        if (!sample || trim_os != 5'd9 || trim_hm != 5'd5 || trim_ml != 5'd7)
+        if (!sample || trim_os != 6'd41 || trim_hm != 5'd5 || trim_ml != 5'd7)
             load_errors++;
         wait_edges(4);
-        if (sample || trim_hm != 5'd5 || trim_ml != 5'd7 || trim_os != 5'd9)
+        if (sample || trim_hm != 5'd5 || trim_ml != 5'd7 || trim_os != 6'd41)
             load_errors++;
         check("trim_load_cycle0", load_errors == 0, $sformatf("%0d errors", load_errors));
         check("trim_outputs_raw", gated_trims == 0, $sformatf("%0d cycles with gated trims", gated_trims));
@@ -495,7 +498,7 @@ module tb_sar_ctrl;
         stuck = 0;
         start_calibration();
         wait_done();
-        check("cal_error_stuck_low", cal_done && cal_error && dut.code_os == 31
+        check("cal_error_stuck_low", cal_done && cal_error && dut.code_os == 63
                                      && dut.code_ml == 16 && dut.code_hm == 16,
               $sformatf("error=%b runs%s", cal_error, codes_text()));
 
@@ -516,6 +519,42 @@ module tb_sar_ctrl;
                                    && run_codes[3] == 7 && run_codes[4] == 31
                                    && dut.code_hm == 19,
               $sformatf("error=%b runs%s hm=%0d", cal_error, codes_text(), dut.code_hm));
+
+        // ---------------------------------------------------------------------
+        // Offset search alone
+        // ---------------------------------------------------------------------
+
+        // beyond either end only the offset run saturates, at 0 or 63
+        hm_target = 16.0;
+        hm_offset = 0.5;
+        os_target = 70.0;
+        start_calibration();
+        wait_done();
+        check("os_saturate_high", cal_done && cal_error && run_codes.size() == 5
+                                  && run_codes[0] == 63 && dut.code_os == 63
+                                  && dut.code_ml == ml_clean && dut.code_hm == hm_clean,
+              $sformatf("error=%b runs%s os=%0d", cal_error, codes_text(), dut.code_os));
+
+        os_target = -6.0;
+        start_calibration();
+        wait_done();
+        check("os_saturate_low", cal_done && cal_error && run_codes.size() == 5
+                                 && run_codes[0] == 0 && dut.code_os == 0
+                                 && dut.code_ml == ml_clean && dut.code_hm == hm_clean,
+              $sformatf("error=%b runs%s os=%0d", cal_error, codes_text(), dut.code_os));
+
+        // 31 and 32 are the 5-bit end and a 5-bit zero, both valid here
+        foreach (mid_codes[i]) begin
+            os_target = mid_codes[i] + 0.4;
+            start_calibration();
+            wait_done();
+            check($sformatf("os_mid_%0d", mid_codes[i]),
+                  cal_done && !cal_error && run_codes.size() == 5
+                  && run_codes[0] == mid_codes[i] && dut.code_os == mid_codes[i]
+                  && dut.code_ml == ml_clean && dut.code_hm == hm_clean,
+                  $sformatf("error=%b runs%s os=%0d", cal_error, codes_text(), dut.code_os));
+        end
+        os_target = 21.4;
 
         // ---------------------------------------------------------------------
         // Reset release in either clock phase

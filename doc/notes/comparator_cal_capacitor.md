@@ -10,4 +10,4 @@ The joined plates have no DC path. In the operating point they sit at 1.10 V at 
 
 ## Fix
 
-Proposed and not yet in the netlist, since it changes the comparator and is reviewed first. Each 600 fF plate has its own 10 um switch to VSSA, whose noise then lies above the band of the slowed latch, and XN and XP carry 300 fF of cap_cmim at all times. The estimate with CALM high is 68 uV at tt, 50 uV at ss_cold and 92 uV at ff_hot. The preamp's bandwidth falls to 8.1, 5.1 and 13.1 MHz, so a step 31 ns before the strobe is only 79 %, 63 % and 92 % settled, and over the settled share the estimate reads 86, 79 and 100 uV. In a calibration-slot transient at ss_cold all 12 decisions on ±0.1 mV steps 31 ns before the strobe were right, including those after ±4.6 mV in the slot before and three-vote runs, the slowest in 3.3 ns, and CALM added 0.06 uA of static current. With ±0.03 mV steps all 12 were still right.
+Proposed, reviewed and only partly built (colsplit-sar design review, section 7): the 300 fF on XN and XP is in the netlist, and the switched 600 fF plates are not, because the ties' kT/C shared by the votes leaves the calibration short of its row even at the figures below. The proposal as reviewed: Each 600 fF plate has its own 10 um switch to VSSA, whose noise then lies above the band of the slowed latch, and XN and XP carry 300 fF of cap_cmim at all times. The estimate with CALM high is 68 uV at tt, 50 uV at ss_cold and 92 uV at ff_hot. The preamp's bandwidth falls to 8.1, 5.1 and 13.1 MHz, so a step 31 ns before the strobe is only 79 %, 63 % and 92 % settled, and over the settled share the estimate reads 86, 79 and 100 uV. In a calibration-slot transient at ss_cold all 12 decisions on ±0.1 mV steps 31 ns before the strobe were right, including those after ±4.6 mV in the slot before and three-vote runs, the slowest in 3.3 ns, and CALM added 0.06 uA of static current. With ±0.03 mV steps all 12 were still right.

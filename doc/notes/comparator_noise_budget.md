@@ -10,4 +10,4 @@ The latch averages PP - PM over only 12 to 32 ps, the time in which XN and XP fa
 
 ## Fix
 
-Open. The netlist is unchanged, because the fix changes the comparator and needs a review first. A copy with 300 fF of cap_cmim on each of XN and XP stretches the latch's window to 0.52 to 1.65 ns, which filters the preamp's noise above a few hundred MHz and lowers the latch's own part to 17 to 44 uV. The estimate is then 207 uV at tt, 156 uV at ss_cold and 269 uV at ff_hot (cmpnoise bench on the copy, CALM low), so ff_hot stays 8 % above the budget. The copy decides on 1 mV in 3.02 ns at ss_cold, and the two capacitors draw about 7 uA more at 1 MS/s (comparator testbench on the copy). The trim sinks' part (119 uV at ff_hot in the copy) is the next to address.
+Each of XN and XP carries 300 fF of cap_cmim (spice/comparator.spice), which stretches the latch's window to 0.55 to 1.8 ns, filters the preamp's noise above a few hundred MHz and lowers the latch's own part to 17 to 43 uV. The estimate is now 228 uV at tt, 170 uV at ss_cold and 303 uV at ff_hot (model bench, schematic comparator with the sixth trim bit, runs of 2026-12-24). The comparator decides on 1 mV in 3.2 ns at ss_cold and draws about 7 uA more at 1 MS/s. ff_hot stays 21 % above the budget, and the input pair (218 uV) and the trim sinks (169 uV) are what remain; it stays open in the pending list.
