@@ -8,7 +8,7 @@ CONFIG  := signoff/colsplit.toml
 ARRAY_CONFIG := signoff/colsplit_array.toml
 BUILD   := build
 
-.PHONY: all setup netlists rtl gds converter test test-model test-rtl signoff pending clean
+.PHONY: all setup netlists rtl gds converter crossings test test-model test-rtl signoff pending clean
 
 all: netlists rtl
 
@@ -37,8 +37,26 @@ gds:
 # Main job: the whole converter at the typical corner
 # ==============================================================================
 
-converter: setup all
+converter: setup all gds
 	signoff sim $(CONFIG) converter --corner tt --samples 0
+
+# ==============================================================================
+# Crossing corners, outside CI
+# ==============================================================================
+# Each block's shortest bench once at every crossing. doc/crossings.md quotes
+# the figures of build/crossings/*/spec/table.md.
+
+CROSSINGS := ss_cold_hv ff_hot_lv ss_passives_bcs ff_passives_wcs
+
+crossings: setup all gds
+	for corner in $(CROSSINGS); do \
+	    for bench in comparator dac_skew; do \
+	        signoff sim crossings/colsplit_crossings.toml $$bench --corner $$corner \
+	            --out $(BUILD)/crossings/$$bench.$$corner || exit 1; \
+	    done; \
+	    signoff sim crossings/colsplit_array_crossings.toml array --corner $$corner \
+	        --out $(BUILD)/crossings/array.$$corner || exit 1; \
+	done
 
 # ==============================================================================
 # Tests and sign-off

@@ -507,7 +507,7 @@ themselves. A row named here is one of ``signoff/colsplit.toml``.
 =================================================================
 
 Three comparator changes were proposed for findings V2 and the offset reach
-(doc/comparator.md, sections 4 and 5): 300 fF of cap_cmim on each latch node
+(Comparator, sections 4 and 5): 300 fF of cap_cmim on each latch node
 XN and XP at all times, a calibration mode in which a new input CALM grounds
 600 fF on each preamp output through its own 10 um switch, and a sixth
 offset-trim bit of the same step. A fresh review worked cases through them
@@ -578,7 +578,7 @@ so. Its findings, and what was done with each, are below.
        search can make (32 to 16) dips TREF to 208 mV and is 0.021 steps off
        at the strobe, and every change is within 0.1 step. TREF carries no
        decoupling capacitor.
-     - one run outside CI, doc/comparator.md section 4.1; the converter
+     - one run outside CI, Comparator section 4.1; the converter
        bench's trim codes at every corner
    * - C6
      - In conversions CALM's capacitors float behind their open switches and
@@ -610,4 +610,4 @@ so. Its findings, and what was done with each, are below.
 
 Of the three changes, the latch capacitors and the sixth trim bit are built,
 and the calibration mode is not. The comparator's figures with both built are
-in doc/comparator.md.
+in the document Comparator, sections 2 and 3.
