@@ -1,49 +1,57 @@
 # colsplit-sar
 
-colsplit-sar is a 10-bit, 1 MS/s fully differential SAR ADC IP in IHP SG13G2. It runs from a 1.2 V analog supply and a 1.0 V reference, so its nominal full scale is 2 V peak-to-peak differential at a 0.6 V input common mode. Each half of its capacitor DAC is a two-split (T-SC) array, H, M and L segments joined by two attenuation capacitors, whose two segment boundaries are trimmed by binary banks of sub-unit cap_cmim cells. A synchronous controller trims the comparator offset and both boundaries at start-up, with the inputs disconnected, and then converts continuously at 16 clock cycles a sample.
+colsplit-sar is a 10-bit, 1 MS/s fully differential SAR ADC IP in IHP SG13G2. It runs from a 1.2 V analog supply and a 1.0 V reference, and converts 2 V peak-to-peak differential at a 0.6 V input common mode. Each half of its capacitor DAC is a two-split (T-SC) array, H, M and L segments joined by two attenuation capacitors, whose two segment boundaries are trimmed by binary banks of sub-unit cap_cmim cells. While the array samples, the bottom plates of two H capacitors (H2 and H1, 6 Cu) follow their half's input, which scales the sampled signal into the DAC's reach. A synchronous controller trims the comparator offset and both boundaries at start-up, with the inputs disconnected, in 96 clock cycles, and then converts continuously at 16 cycles of 16 MHz a sample. The capacitor array with both trim banks is drawn as one common-centroid unit array and simulated extracted in every converter bench.
 
 ## 1. Block diagram
 
 ```
- VINP -50R-[bootstrapped switch P]--+-- TOP_P --+-- H 32..1 Cu -- Ca1 -- X1_P -- M 2,1 Cu -- Ca2 -- X2_P -- L 2,1 Cu, cal unit
-                                    |           |                      H-M trim bank          M-L trim bank
-                      cal ties -----+           +------------------+  (X1, X2 tied to TOP while sampling)
- (0.6 VREF on TOP, 0.3 VREF on X)   |                              |
- VINN -50R-[bootstrapped switch N]--+-- TOP_N -- (mirror of P) --+ |
-                                                                 v v
-   VREF --> bottom-plate drivers <--+           [NMOS preamp]-[StrongARM]-[hold latch]--> cmp
-                                    |                 ^ 5-bit offset trim
-                                    +---------- sar_ctrl (SystemVerilog) <-----------------+
-                                                dout[9:0], cal_done, cal_error, trims
+                        bootstrapped gate
+ VINP -50R-[boot switch P]--+--> TOP_P ---- H 32 16 8 4 2 1 Cu --- Ca1 --- X1_P --- M 2 1 Cu --- Ca2 --- X2_P --- L 2 1 Cu, cal unit
+                            +--> H2 (4 Cu), H1 (2 Cu) bottom plates     H-M trim bank (5 bits)      M-L trim bank (5 bits)
+                                 while sampling (input scaling)     (X1, X2 tied to TOP while sampling)
+ VINN -50R-[boot switch N]--+--> TOP_N ---- (mirror of half P)
+                            +--> H2, H1 of half N
+ calibration ties (CAL): 0.6 VREF on TOP, 0.4 VREF on X1 and X2
+
+ TOP_P, TOP_N --> [NMOS preamp, 6-bit offset trim] --> [StrongARM, 300 fF on each latch node] --> [hold latch] --> cmp
+                                                                                                                   |
+ VREF --> bottom-plate drivers <-- sar_ctrl (SystemVerilog: reset synchronizer, latch-gated comparator clock) <----+
+                                   dout[9:0], dout_valid, cal_done, cal_error, trim codes
 ```
 
 ## 2. Results
 
-The table lists every row of the specification with its limit. The figures come from one run of `signoff sim signoff/colsplit.toml converter sine recal model -j 8` on this tree's schematics, with no block drawn yet (DC levels and sine are compared with the array model at the node loads that the same run measured). The source column names the bench. Rows that are not met or not built stand in `signoff/pending` with their reasons.
+The table lists every row of the specification and the project's own rows with their limits. Every figure comes from one clean-clone CI run of 2026-12-24 on commit 5696f24 (`bash .ci/run`, whose `signoff run signoff/colsplit.toml` and `signoff run signoff/colsplit_array.toml` made them; per-corner values from its `spec/values.csv`). "Extracted" means the drawn capacitor array with both trim banks, extracted, inside a transistor run whose other blocks are schematics; "model" means the Python model fed by block simulations of the same run. Rows that are not met or not built stand in `signoff/pending` with their reasons.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|-----|-------|----|---------|--------|--------|
-| H-M boundary step after calibration | at most 0.25 LSB | 0.019 | 0.040 | 0.056 | schematic, converter |
-| M-L boundary step after calibration | at most 0.25 LSB | 0.018 | 0.023 | 0.049 | schematic, converter |
-| H-M step with both trims at mid-code (printed) | none | 0.193 | 0.214 | 0.088 | schematic, converter |
-| M-L step with both trims at mid-code (printed) | none | 0.047 | 0.041 | 0.135 | schematic, converter |
-| Worst boundary step, 3 mismatch samples at tt | at most 0.25 LSB | 0.106 | | | schematic, converter |
-| Calibration cycles from reset | at most 100 | 91 | 91 | 91 | schematic, converter |
-| H-M trim code against the model's optimum | within 1 code | 0 | 0 | 0 | schematic, converter |
-| M-L trim code against the model's optimum | within 1 code | 0 | 0 | 0 | schematic, converter |
-| Model against transistors on the boundary steps | at most 0.15 LSB | 0.015 | 0.012 | 0.086 | schematic and model, converter |
-| Eight DC levels against the model's codes | within 1 LSB | 1 | 0 | 1 | schematic and model, converter |
-| 16 conversions of a -1 dBFS sine at 437.5 kHz against the model | within 1 LSB | 1 | | | schematic and model, sine |
-| VDDA plus VREF current at 1 MS/s | at most 100 uA (stretch 50 uA) | 37.9 | | | schematic, converter |
-| Largest DNL after calibration, 99th percentile of 500 draws | at most 0.7 LSB | 0.515 | 0.498 | 0.518 | model, model bench |
-| SNDR at -1 dBFS near Nyquist | at least 58 dB (stretch 60 dB) | not built | | | pending |
-| Controller bench failures, unknown outputs after reset | 0, 0 | not built | | | pending |
-| Controller flow: route violations, slow and fast slack | 0, at least 0 ns | not built | | | pending |
-| Trim codes after a +0.9 V conversion and a second calibration (own row) | no change | 0 | | | schematic, recal |
+| Row | Limit | tt | ss_cold | ff_hot | 3 mismatch samples at tt | Source |
+|-----|-------|----|---------|--------|--------------------------|--------|
+| H-M boundary step after calibration (LSB) | at most 0.25 | 0.031 | 0.055 | 0.042 | | extracted, converter |
+| M-L boundary step after calibration (LSB) | at most 0.25 | 0.002 | 0.064 | 0.012 | | extracted, converter |
+| Worst boundary step after calibration (LSB) | at most 0.25 | | | | 0.034, 0.032, 0.011 | extracted, converter |
+| H-M step with both trims at mid-code (LSB, printed) | none | 0.459 | 0.380 | 0.591 | | extracted, converter |
+| M-L step with both trims at mid-code (LSB, printed) | none | 0.057 | 0.054 | 0.083 | | extracted, converter |
+| Calibration cycles from reset | at most 100 | 96 | 96 | 96 | | extracted, converter |
+| H-M trim code against the model's optimum (codes) | within 1 | 0 | 1 | 1 | | extracted and model, converter |
+| M-L trim code against the model's optimum (codes) | within 1 | 0 | 1 | 0 | | extracted and model, converter |
+| Model against transistors on the boundary steps (LSB) | at most 0.15 | 0.053 | 0.056 | 0.108 | | extracted and model, converter |
+| Eight DC levels, -0.99 V to +0.99 V, against the model's codes (LSB) | within 1 | 1 | 1 | 1 | | extracted and model, converter |
+| Input span of 1024 codes against the pin voltages (V, own row) | 2.00 to 2.10 | 2.070 | 2.080 | 2.058 | 2.070, 2.070, 2.070 | extracted, converter |
+| Lowest top plate after calibration (V, own row) | at least -0.1 | 0.004 | 0.040 | 0.020 | 0.003, -0.005, 0.005 | extracted, converter |
+| Highest top plate above VDDA after calibration (V, own row) | at most 0.1 | -0.105 | 0.015 | -0.225 | -0.105, -0.105, -0.105 | extracted, converter |
+| Charge lost with the MSB 0.25 ns early or late (LSB, own row) | at most 0.1 | 0.0015 | 0.0008 | 0.0022 | | extracted, dac_skew |
+| 16 conversions of a -1 dBFS sine at 437.5 kHz against the model (LSB) | within 1 | 1 | | | | extracted and model, sine |
+| Trim codes after a +0.9 V conversion and a second calibration (codes, own row) | no change | 0 | | | | extracted, recal |
+| VDDA plus VREF current at 1 MS/s (uA) | at most 100 (stretch 50) | 41.3 | | | | extracted, converter |
+| Largest DNL after calibration, 99th percentile of 500 draws (LSB) | at most 0.7 | 0.416 | 0.416 | 0.432 | | model, model bench |
+| Power-ups more than one trim code off under comparator noise (share, own row) | at most 0.01 | 0.242 | 0.152 | 0.388 | | model, model bench: **missed**, pending |
+| Drawn array's boundary step at its own optimum codes (LSB) | at most 0.25 | 0.030 | 0.025 | 0.041 | | extracted, array |
+| SNDR at -1 dBFS near Nyquist (dB) | at least 58 (stretch 60) | not built | | | | pending |
+| Controller bench failures, unknown outputs after reset | 0, 0 | not built | | | | pending |
+| Controller flow: route violations, slow and fast slack | 0, at least 0 ns | not built | | | | pending |
 
-Beside the rows, the converter bench prints the largest voltage across an X switch (0.71 V at every corner) and the highest X node (1.36 V), and the model bench prints the DAC reach (0.946 of VREF at tt, so a -1 dBFS sine stays 0.52 dB below clipping). The mismatch samples trimmed the comparator offset to codes 19, 22 and 15. The trim codes found at every corner equal the model's optimum (H-M 18, M-L 15).
+Beside the rows, the same run printed the comparator's noise estimated from `.noise` (an estimate, since ngspice has no periodic noise analysis: 228, 170 and 303 uV rms at tt, ss_cold and ff_hot, model bench `cmp_noise_uv`), the residual boundary step's 99th percentile after the emulated calibration (0.21, 0.17 and 0.24 LSB), the input scaling's margin (1.46, 1.79 and 1.04 Cu) and the largest voltage across an X switch (0.78 V). At +-0.99 V the codes were 21 and 1001 at tt, 23 and 998 at ss_cold, 18 and 1003 at ff_hot, so the whole 2 V range converts without clipping. The trim codes found were H-M 13, M-L 14 at tt (the model's optimum), 15 and 13 at ss_cold (optimum 14, 14) and 12 and 14 at ff_hot (optimum 11, 14).
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. The last `signoff run` of this tree ended in `SIGNOFF OPEN`: every binding row that is built is met, with the same figures as the table, and the open items are exactly the rows not built yet, each on the pending list.
+The same run gave `SIGNOFF OPEN colsplit`, with every failure on the pending list, and `SIGNOFF PASS colsplit_array` (DRC clean, LVS match, array_boundary_lsb at every corner, its planted layout fault caught). Only `SIGNOFF PASS` from `signoff run` is signed off, so the converter is not signed off yet.
 
 ## 3. Using it
 
@@ -51,46 +59,44 @@ Two commands do all the set-up and work on a fresh machine with the tools of sec
 
 | Command | What it does |
 |---------|--------------|
-| `make converter` | installs the Python packages, checks the generated netlist, and runs the whole converter at the typical corner (calibration, held DAC codes, eight DC levels), printing its figures; the codes are in `build/signoff/colsplit.sim.converter/spec/converter/tt/converter_detail.txt` |
-| `make test` | the same set-up, then the model's and the bench measurements' tests, the controller's Icarus tests, `signoff run signoff/colsplit.toml` and the list of pending items; this is what `.ci/run` calls |
+| `make converter` | installs the Python packages, checks the generated netlist, draws the array, and runs the whole converter at the typical corner with the extracted array (calibration, held DAC codes, eight DC levels from -0.99 V to +0.99 V), printing its figures; the codes are in `build/signoff/colsplit.sim.converter/spec/converter/tt/converter_detail.txt` |
+| `make test` | the same set-up, then the model's, the bench measurements' and the layout checks' tests, the controller's Icarus tests, `signoff run` of both configurations and the list of pending items; this is what `.ci/run` calls |
 
-In that `signoff run`, with ten benches sharing 8 cores, the converter transient at the typical corner took 642 s of analysis time and the sine 758 s, and the whole run took 13 minutes.
+`make crossings` runs each block's shortest bench at the four crossing corners outside CI; their figures are in the document colsplit-sar crossing corners. On this machine, `make converter`'s run took 11 min 57 s of wall clock on one core (683 s of ngspice analysis), with one other run beside it. In the CI run of section 2, with the benches sharing 8 cores, the converter transient at tt took 821 s of analysis and the whole of `.ci/run` 27 minutes.
 
 ## 4. Tools
 
 | Tool | Use |
 |------|-----|
-| `signoff` (the project's sign-off command) | runs every bench at every corner and mismatch sample and holds each figure to the specification's limits; only its verdict `SIGNOFF PASS` is signed off |
+| `signoff` (the project's sign-off command) | runs every bench at every corner and mismatch sample, extracts the drawn array, runs DRC and LVS, and holds each figure to the specification's limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 with XSPICE and the Icarus `d_cosim` bridge | every analog run; the controller runs inside the transient |
 | Icarus Verilog 13 | controller tests and the controller inside ngspice |
-| IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, cap_cmim, rppd and rhigh models |
+| KLayout's Python module (`$PYTHON_EXE`) | draws the array (`layout/tsc_array.py`) and measures two kit rules on it (`layout/check_rules.py`) |
+| IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, cap_cmim, rppd and rhigh models, DRC and LVS decks |
 | Python 3.11 with numpy and pytest | the array model, bench scripts and tests |
 
 ## 5. Contents
 
 | Path | Contents |
 |------|----------|
-| `spice/` | one subcircuit per block: `tsc_array` (generated by `tools/gen_tsc_array.py`), `boot_switch`, `cal_vcm`, `comparator`, `bias`, `sw_driver`, `trim_switch`, and `sar_core`, the level the benches include |
-| `rtl/sar_ctrl.sv` | the controller: successive approximation, start-up calibration, trim load and DAC hold |
-| `model/colsplit/` | the array model: split conditions, nodal weights, trim banks, calibration emulation, mismatch draws |
-| `benches/` | `converter.py`, `sine.py` and `model_bench.py` (command benches), `comparator.sp` (plain deck), the controller's bench sequencer and the shared deck writer |
-| `signoff/` | `colsplit.toml`, the locked `colsplit.limits.toml` and `pending`, the list of unmet figures and unbuilt parts |
-| `tests/` | model tests and the bench measurements' tests (pytest), controller tests (Icarus), and test inputs in `tests/cases/` |
-| `doc/` | `design_review.rst` (review findings and their cover), `comparator.md`, and `notes/`, one note per design failure met |
+| `spice/` | one subcircuit per block: `tsc_array` (generated by `tools/gen_tsc_array.py`), `boot_switch`, `cs_release`, `cal_vcm`, `comparator`, `bias`, `sw_driver`, `sw_driver_rel`, `trim_switch`, `trim_bias`, and `sar_core`, the level the benches include |
+| `layout/` | `tsc_array.py`, which draws both halves and both trim banks as one common-centroid unit array into `build/gds/tsc_array.gds` (never committed), the rule check `check_rules.py`, and `layout_png.py`, which makes `doc/layout.png` |
+| `rtl/sar_ctrl.sv` | the controller: reset synchronizer, successive approximation, start-up calibration with a 6-bit offset search and two 5-bit boundary searches, trim load, DAC hold and the latch-gated comparator clock |
+| `model/colsplit/` | the array model: split conditions, nodal weights, input scaling, trim banks, calibration emulation with comparator and tie noise, mismatch draws |
+| `benches/` | `converter.py`, `sine.py`, `recal.py`, `model_bench.py` and `array.py` (command benches), `comparator.sp` and `dac_skew.sp` (plain decks), `cmpnoise.py` (the comparator's `.noise` estimate), the controller's bench sequencer and the shared deck writer |
+| `signoff/` | `colsplit.toml` and `colsplit_array.toml`, their locked limits, and `pending`, the list of unmet figures and unbuilt parts |
+| `crossings/` | the two configurations of `make crossings`, which add the crossing corners and no limits |
+| `tests/` | model, bench-measurement and layout tests (pytest), controller tests (Icarus), the planted layout fault in `tests/faults/`, and test inputs in `tests/cases/` |
+| `doc/` | `design_review.rst` (review findings and their cover), `comparator.md`, `crossings.md` (the runs at the crossing corners), `layout.png`, and `notes/`, one note per design failure met |
 
 ## 6. Status
 
-The whole converter runs as transistors in one ngspice transient, with the controller inside it through Icarus. Every block is a schematic with estimated wire loads. Corners and three fixed-seed mismatch samples are run by `signoff run`. Not built yet, and listed in `signoff/pending` with their reasons: the drawn array and its extraction, the error and noise model with the SNDR row and the comparator's `.noise` estimate, the controller's self-checking bench and OpenROAD flow, the four planted faults, the runs at the crossings, and the datasheet. Also open there: the clipping between the DAC's reach and the 1 V full scale, the calibration's code spread under comparator noise, and two comparator budgets.
+The whole converter runs as transistors in one ngspice transient, with the controller inside it through Icarus and the drawn capacitor array extracted; the other blocks are schematics with estimated wire loads. It converts the whole 2 V range, keeps its top plates inside the switches' off range, and meets every built row of the specification at tt, ss_cold and ff_hot and in three fixed-seed mismatch samples (section 2). The drawn array passes DRC, LVS and its own row at every corner.
 
-The comparator bench (`signoff sim signoff/colsplit.toml comparator --corner CORNER`, schematic, a plain deck that no row reads) gave these figures. The offset search covered codes 0, 1, 15, 16, 17, 30 and 31 only.
+Open, each in `signoff/pending` with its reason:
 
-| Figure | tt | ss_cold | ff_hot | Budget |
-|--------|----|---------|--------|--------|
-| Decision time on 1 mV (ns) | 0.355 | 0.766 | 0.244 | at most 10 at ss_cold |
-| Input capacitance (fF) | 32.5 | 30.4 | 34.4 | at most 40 |
-| Preamp tail VDS (V) | 0.270 | 0.227 | 0.295 | printed |
-| Offset trim at codes 0 and 31 (mV) | -9.78, +9.17 | -8.49, +8.10 | -10.32, +9.62 | +-10 |
-| Largest offset trim step (mV) | 0.632 | 0.569 | 0.646 | at most 0.65 |
-| Preamp current (uA) | 20.6 | 11.4 | 35.8 | at most 40 |
+- The calibration under comparator noise (own row cal_noise_share) misses at every corner after three recorded attempts: the comparator's noise, estimated from `.noise`, is six times what the row needs at ff_hot.
+- The comparator's noise is 21 % over the plan's 250 uV at ff_hot, its current with the latch capacitors is over the plan's budget, its trim step is 0.708 mV with slow passives against fast MOS (a crossing, outside CI), and its deck's measurements have no known-answer tests.
+- Not built yet: the error and noise model with the SNDR row, the model fed from the pin voltages (review finding V4), the controller's self-checking bench and reset test, its OpenROAD flow, the three circuit and logic faults, the whole converter at the crossings, and the datasheet.
 
-The design differs from the plan in four places, each with its note in `doc/notes/` and, where the plan's architecture changed, its review in `doc/design_review.rst`. X1 and X2 are tied to 0.3 VREF in calibration, because an NMOS cannot pass 0.6 V at ss_cold in one cycle. Off trim plates are tied to 0.4 VREF while the array samples (`spice/trim_bias.spice`), because plates left at ground leaked once a boundary comparison pulled them below it. The bottom-plate drivers are scaled with their loads, because equal drivers spiked the top plate above VDDA. The model converts the top-plate difference held after the sampling switch opens, and adds the charge that the top-plate load holds beyond its small-signal value at the input level.
+The design differs from the plan in places, each with its note in `doc/notes/` and, where the plan's architecture changed, its review in the colsplit-sar design review: the input scaling on H2 and H1, the first trial decided on the held sample, X1 and X2 tied to 0.4 VREF in calibration, the trim banks' off plates biased while sampling, the bottom-plate drivers scaled with their loads, and the comparator's sixth trim bit and latch capacitors.
