@@ -10,4 +10,4 @@ The preamp's balance point alone (operating points of the same 30 samples at tt)
 
 ## Fix
 
-The trim has a sixth binary bit of the same step, a 32-unit sink on each preamp output (spice/comparator.spice). The controller's offset search is 6 bits wide and starts at code 32, and it flags cal_error at codes 0 and 63 (rtl/sar_ctrl.sv). The boundary searches keep 5 bits. The reach from code 32 is -18.63 / +18.06 mV at tt, -16.27 / +15.88 mV at ss_cold and -19.34 / +18.76 mV at ff_hot, with steps of 0.43 to 0.60 mV (comparator testbench, `signoff sim signoff/colsplit.toml comparator --corner C`, schematic). Four sigma about the nominal threshold now lies 3.2 mV inside the reach at tt and 2.7 mV inside it at ss_cold. The search takes one more comparison, so cal_done rises 96 cycles after reset release, within the 100 allowed. The extra sinks draw about 1.2 uA more at tt.
+The trim has a sixth binary bit of the same step, a 32-unit sink on each preamp output (spice/comparator.spice). The controller's offset search is 6 bits wide and starts at code 32, and it flags cal_error at codes 0 and 63 (rtl/sar_ctrl.sv). The boundary searches keep 5 bits. The reach from code 32 is -18.63 / +18.06 mV at tt, -16.27 / +15.88 mV at ss_cold and -19.34 / +18.76 mV at ff_hot, with steps of 0.43 to 0.60 mV (comparator testbench, `signoff sim signoff/colsplit.toml comparator --corner C`, schematic). Four sigma about the nominal threshold now lies 3.2 mV inside the reach at tt and 2.7 mV inside it at ss_cold. The search takes one more comparison, so cal_done rises 96 cycles after reset release, within the 100 allowed. The extra sinks draw about 1.2 uA more at tt. With the 300 fF latch capacitors built beside the sixth bit, the comparator testbench of 2026-12-24 gives a reach of -17.65 / +17.04 mV at tt and -15.44 / +14.94 mV at ss_cold, so four sigma lies 2.2 mV and 1.9 mV inside it.
