@@ -68,8 +68,14 @@ def main():
     run = harness.Run()
     work, header, netlist, vdd, started = run.work, run.header, run.netlist, run.vdd, run.started
 
+    # The model holds the nominal capacitances. A mismatch sample draws its own,
+    # so there the model's optimum, steps and codes would not be that sample's:
+    # its node loads are not measured and no model comparison is made or printed.
+    mismatch_sample = bool(os.environ.get("SIGNOFF_SEED", ""))
+
     # node capacitances for the model
-    matrices, island = run.node_loads()
+    if not mismatch_sample:
+        matrices, island = run.node_loads()
 
     # controller build and its timeline
     vvp = harness.compile_controller(work)
@@ -114,17 +120,15 @@ def main():
     codes = [log.douts[number][0] for number in numbers]
 
     # pin voltages just before the sampling switch opens
-    pins = [harness.value_at(waves, "v(VINP)", (log.start_ns(number) + harness.OPEN_NS) * 1e-9)
-            - harness.value_at(waves, "v(VINN)", (log.start_ns(number) + harness.OPEN_NS) * 1e-9)
-            for number in numbers]
+    opens = [(log.start_ns(number) + harness.OPEN_NS) * 1e-9 for number in numbers]
+    pins = [harness.value_at(waves, "v(VINP)", when) - harness.value_at(waves, "v(VINN)", when)
+            for when in opens]
     figures["span_v"] = input_span(pins, codes)
 
-    # The model holds the nominal capacitances. A mismatch sample draws its own,
-    # so there the model's optimum and codes are not that sample's and are left out.
-    mismatch_sample = bool(os.environ.get("SIGNOFF_SEED", ""))
-    model = modelcheck.Comparison(netlist, matrices, harness.env_cap(), island)
-    prediction = model.predict(log.trim_hm, log.trim_ml, sampled)
+    prediction = None
     if not mismatch_sample:
+        model = modelcheck.Comparison(netlist, matrices, harness.env_cap(), island)
+        prediction = model.predict(log.trim_hm, log.trim_ml, sampled)
         figures["trim_hm_code_error"] = abs(log.trim_hm - prediction.optimum_hm)
         figures["trim_ml_code_error"] = abs(log.trim_ml - prediction.optimum_ml)
         figures["model_agreement_lsb"] = max(
@@ -155,17 +159,21 @@ def main():
 
     with open(work / "converter_detail.txt", "w") as detail:
         detail.write(f"trims os {log.trim_os} hm {log.trim_hm} ml {log.trim_ml} error {log.cal_error}\n")
-        if mismatch_sample:
-            detail.write("optimum none: mismatch sample, the model holds the nominal capacitances\n")
+        if prediction is None:
+            detail.write("optimum none: mismatch sample, the model holds the nominal capacitances, "
+                         "so no model comparison is printed\n")
         else:
             detail.write(f"optimum hm {prediction.optimum_hm} ml {prediction.optimum_ml}\n")
         detail.write(f"steps trimmed {steps['trimmed']} untrimmed {steps['untrimmed']}\n")
-        detail.write(f"model trimmed {prediction.step_hm_trimmed} {prediction.step_ml_trimmed} "
-                     f"mid {prediction.step_hm_mid} {prediction.step_ml_mid}\n")
-        for level, pin, volts, code, expected in zip(DC_LEVELS, pins, sampled, codes, prediction.codes):
-            detail.write(f"level {level:+.3f} pins {pin:+.6f} sampled {volts:+.6f} code {code} model {expected}\n")
-    for level, code, expected in zip(DC_LEVELS, codes, prediction.codes):
-        print(f"# level {level:+.2f} V: code {code}, model {expected}", file=sys.stderr)
+        if prediction is not None:
+            detail.write(f"model trimmed {prediction.step_hm_trimmed} {prediction.step_ml_trimmed} "
+                         f"mid {prediction.step_hm_mid} {prediction.step_ml_mid}\n")
+        for index, (level, pin, volts, code) in enumerate(zip(DC_LEVELS, pins, sampled, codes)):
+            line = f"level {level:+.3f} pins {pin:+.6f} sampled {volts:+.6f} code {code}"
+            if prediction is not None:
+                line += f" model {prediction.codes[index]}"
+            detail.write(line + "\n")
+            print(f"# {line}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
