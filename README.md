@@ -21,7 +21,7 @@ colsplit-sar is a 10-bit, 1 MS/s fully differential SAR ADC IP in IHP SG13G2. It
 
 ## 2. Results
 
-The table lists every row of the specification and the project's own rows with their limits. Every figure comes from one clean-clone CI run of 2026-12-24 on commit 5696f24 (`bash .ci/run`, whose `signoff run signoff/colsplit.toml` and `signoff run signoff/colsplit_array.toml` made them; per-corner values from its `spec/values.csv`). "Extracted" means the drawn capacitor array with both trim banks, extracted, inside a transistor run whose other blocks are schematics; "model" means the Python model fed by block simulations of the same run. Rows that are not met or not built stand in `signoff/pending` with their reasons.
+The table lists every row of the specification and the project's own rows with their limits. Every figure comes from one clean-clone CI run of 2026-12-24 on commit 5696f24 (`bash .ci/run`, whose `signoff run signoff/colsplit.toml` and `signoff run signoff/colsplit_array.toml` made them; per-corner values from its `spec/values.csv`); a second clean-clone run on commit 78c272f gave the same values in every row. "Extracted" means the drawn capacitor array with both trim banks, extracted, inside a transistor run whose other blocks are schematics; "model" means the Python model fed by block simulations of the same run. Rows that are not met or not built stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | 3 mismatch samples at tt | Source |
 |-----|-------|----|---------|--------|--------------------------|--------|
