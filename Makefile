@@ -8,7 +8,7 @@ CONFIG  := signoff/colsplit.toml
 ARRAY_CONFIG := signoff/colsplit_array.toml
 BUILD   := build
 
-.PHONY: all setup netlists rtl gds converter crossings test test-model test-rtl signoff pending clean
+.PHONY: all setup netlists rtl gds converter crossings flow test test-model test-rtl signoff pending clean
 
 all: netlists rtl
 
@@ -59,13 +59,20 @@ crossings: setup all gds
 	done
 
 # ==============================================================================
+# Controller through the PDK's stock OpenROAD flow
+# ==============================================================================
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# ==============================================================================
 # Tests and sign-off
 # ==============================================================================
 
 test: setup all test-model test-rtl gds signoff pending
 
 test-model:
-	$(PYTHON) -m pytest -q tests/model tests/benches tests/layout
+	$(PYTHON) -m pytest -q tests/model tests/benches tests/layout tests/flow
 
 test-rtl:
 	$(MAKE) -C tests/rtl

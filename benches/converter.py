@@ -19,6 +19,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import harness  # noqa: E402
 import seqlog  # noqa: E402
 import modelcheck  # noqa: E402
+import sampling  # noqa: E402
 
 DC_LEVELS = [-0.99, -0.6, -0.3, -0.05, 0.05, 0.3, 0.6, 0.99]
 RESET_LEVEL = 0.5
@@ -73,9 +74,11 @@ def main():
     # its node loads are not measured and no model comparison is made or printed.
     mismatch_sample = bool(os.environ.get("SIGNOFF_SEED", ""))
 
-    # node capacitances for the model
+    # node capacitances and the sampling network for the model, the latter beside the main run
     if not mismatch_sample:
         matrices, island = run.node_loads()
+        model = modelcheck.Comparison(netlist, matrices, harness.env_cap(), island)
+        sampling_job = sampling.start_at_optimum(work / "sampling", header, netlist, vdd, model.analysis)
 
     # controller build and its timeline
     vvp = harness.compile_controller(work)
@@ -91,12 +94,12 @@ def main():
         points.append((plan.start_ns(number) - 11 * harness.PERIOD_NS, level))
     stop_ns = plan.douts[numbers[-1]][1] + harness.PERIOD_NS
 
-    deck = harness.deck_text(header, netlist, vvp, "converter", vdd, stop_ns, points)
+    deck = harness.deck_text(header, netlist, vvp, "converter", vdd, stop_ns, points, extra_save=["v(SAMPLE)"])
     elapsed = harness.run_ngspice(work, deck, TIMEOUT_S)
     log = seqlog.read(work / "converter_seq.log")
     seqlog.check_against(log, plan)
 
-    waves = harness.read_waves(work / "waves.txt", harness.SAVED)
+    waves = harness.read_waves(work / "waves.txt", harness.SAVED + ["v(SAMPLE)"])
     diff = waves["v(xcore.top_p)"] - waves["v(xcore.top_n)"]
     waves["diff"] = diff
 
@@ -127,7 +130,11 @@ def main():
 
     prediction = None
     if not mismatch_sample:
-        model = modelcheck.Comparison(netlist, matrices, harness.env_cap(), island)
+        # the model from the pins, through the sampling network at this corner
+        network, _ = sampling.finish(sampling_job)
+        opening = sampling.openings(waves, [log.start_ns(number) for number in numbers], vdd)
+        pin_levels, pin_slopes = sampling.pins_at(waves, opening)
+        from_pins = model.predict(log.trim_hm, log.trim_ml, network.held(pin_levels, pin_slopes))
         prediction = model.predict(log.trim_hm, log.trim_ml, sampled)
         figures["trim_hm_code_error"] = abs(log.trim_hm - prediction.optimum_hm)
         figures["trim_ml_code_error"] = abs(log.trim_ml - prediction.optimum_ml)
@@ -137,6 +144,7 @@ def main():
             abs(prediction.step_hm_mid - steps["untrimmed"][0]),
             abs(prediction.step_ml_mid - steps["untrimmed"][1]))
         figures["dc_code_error_lsb"] = max(abs(a - b) for a, b in zip(codes, prediction.codes))
+        figures["dc_pins_code_error_lsb"] = max(abs(a - b) for a, b in zip(codes, from_pins.codes))
 
     window = (log.start_ns(numbers[0]) * 1e-9, (log.start_ns(numbers[-1]) + 16 * harness.PERIOD_NS) * 1e-9)
     current = -(harness.average(waves, "i(VDDA)", *window) + harness.average(waves, "i(VREFSRC)", *window))
@@ -171,7 +179,7 @@ def main():
         for index, (level, pin, volts, code) in enumerate(zip(DC_LEVELS, pins, sampled, codes)):
             line = f"level {level:+.3f} pins {pin:+.6f} sampled {volts:+.6f} code {code}"
             if prediction is not None:
-                line += f" model {prediction.codes[index]}"
+                line += f" model {prediction.codes[index]} pins model {from_pins.codes[index]}"
             detail.write(line + "\n")
             print(f"# {line}", file=sys.stderr)
     for name, value in figures.items():

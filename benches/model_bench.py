@@ -16,9 +16,12 @@ import numpy as np  # noqa: E402
 from colsplit import (Comparator, MismatchResult, Parasitics, analyse,  # noqa: E402
                       cap_corner, clip_margin_db, code_error_table, mismatch_study,
                       read_array, tie_noise, top_capacitance, unit_size_sweep)
+from colsplit import errors  # noqa: E402
+from colsplit.sampling import SamplingNetwork, sampled_noise  # noqa: E402
 import cmpnoise  # noqa: E402
 import modelcheck  # noqa: E402
 import nodecap  # noqa: E402
+import sampling  # noqa: E402
 from harness import CORE  # noqa: E402
 
 REQUIRED = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
@@ -51,8 +54,12 @@ def environment():
 
 
 def parasitics(array, unit):
-    """Node loads from a small-signal run of the core at this corner, or as COLSPLIT_PARASITICS says."""
+    """Node loads from a small-signal run of the core at this corner, or as COLSPLIT_PARASITICS says.
+
+    Returns the loads and the measured matrices, None where they are not simulated.
+    """
     choice = os.environ.get("COLSPLIT_PARASITICS", "")
+    matrices = None
     if choice == "estimate":
         chosen = Parasitics.estimate(unit)
     elif choice:
@@ -64,7 +71,49 @@ def parasitics(array, unit):
                                    os.environ["SIGNOFF_NETLIST"], str(CORE), float(os.environ["SIGNOFF_VDD"]))
         chosen = modelcheck.parasitics_from(array, matrices)
     log(f"node parasitics from {chosen.source}: P {chosen.p} F, N {chosen.n} F, f_off {chosen.f_off}")
-    return chosen
+    return chosen, matrices
+
+
+def sampling_network(result):
+    """Start the sampling bench of the core; COLSPLIT_SAMPLING names a stored network in its tests."""
+    given = os.environ.get("COLSPLIT_SAMPLING", "")
+    if given:
+        try:
+            data = json.loads(Path(given).read_text())
+        except (OSError, ValueError) as error:
+            raise RuntimeError(f"COLSPLIT_SAMPLING '{given}' cannot be read: {error}") from None
+        network = SamplingNetwork.from_json(data.get("transfer", data))
+        currents = data.get("conversion_current_ua")
+        if not isinstance(currents, dict) or set(currents) != {"vdda", "vref"}:
+            raise RuntimeError(f"COLSPLIT_SAMPLING '{given}' holds no conversion currents")
+        log(f"sampling network from COLSPLIT_SAMPLING: {given}")
+        return lambda: (network, (currents["vdda"] * 1e-6, currents["vref"] * 1e-6))
+    if "SIGNOFF_HEADER" not in os.environ:
+        raise RuntimeError("SIGNOFF_HEADER is not set, so the sampling network cannot be simulated")
+    job = sampling.start_at_optimum(Path(os.environ["SIGNOFF_DIR"]) / "sampling", os.environ["SIGNOFF_HEADER"],
+                                    os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), result)
+    return lambda: sampling.finish(job)
+
+
+def charge_shift(array, nodes, matrices, result, corner):
+    """The floating nodes' non-linear charge as a shift of the held difference, or None without matrices."""
+    if matrices is None:
+        log("no node matrices, so the model leaves out the floating nodes' non-linear charge")
+        return None
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "nodecap"
+    levels = nodecap.measure_levels(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                    str(CORE), float(os.environ["SIGNOFF_VDD"]), common=VCM * result.scale)
+    comparison = modelcheck.Comparison(os.environ["SIGNOFF_NETLIST"], matrices, corner,
+                                       nodecap.island_charge(levels))
+    return lambda held: comparison.charge_shift(result.opt_hm, result.opt_ml, held)
+
+
+def sine_record(study, model, seed):
+    """Codes of every mismatch draw for the coherent sine, at its first power-up's trims and offset."""
+    pins, slopes = errors.coherent_sine()
+    rng = np.random.default_rng([seed, 2])
+    offsets = study.offsets[:, 0] * study.lsb
+    return model.convert(study.trial_levels, pins, slopes, offsets, rng)
 
 
 def comparator_noise(scale):
@@ -116,9 +165,10 @@ def main():
 
     array = read_array(os.environ["SIGNOFF_NETLIST"], corner)
     unit = array.unit()
-    nodes = parasitics(array, unit)
+    nodes, matrices = parasitics(array, unit)
     log(f"cap corner {corner}, Cu {unit * 1e15:.2f} fF, {len(array.capacitors)} cap_cmim instances")
     result = analyse(array, nodes, vref)
+    sampled = sampling_network(result)
 
     # ==========================================================================
     # Mismatch and calibration
@@ -130,6 +180,25 @@ def main():
     voted = calibration(array, nodes, vref, seed, result.lsb, VOTED_BITS, noise_calibration, ties)
     single = calibration(array, nodes, vref, seed, result.lsb, 0, noise_calibration, ties)
     sweep = unit_size_sweep(UNIT_SIDES, DRAWS, seed, vref)
+
+    # ==========================================================================
+    # Errors and noise of a conversion
+    # ==========================================================================
+
+    shift = charge_shift(array, nodes, matrices, result, corner)
+    network, (current_vdda, current_vref) = sampled()
+    kt_c = sampled_noise(top_capacitance(array, nodes, result.opt_hm, result.opt_ml),
+                         float(os.environ["SIGNOFF_TEMP"]))
+    model = errors.ErrorModel(network, kt_c, noise_conversion, shift)
+    codes = sine_record(voted, model, seed)
+    spectra = [errors.spectrum_figures(record) for record in codes]
+    sndr = float(np.median([figures["sndr_db"] for figures in spectra]))
+    sfdr = float(np.median([figures["sfdr_db"] for figures in spectra]))
+    enob = float(errors.enob(sndr))
+    power = current_vdda * float(os.environ["SIGNOFF_VDD"]) + current_vref * vref
+    walden = errors.walden_fj(power, enob)
+    np.save(workdir / "sine_codes_median_draw.npy",
+            codes[int(np.argsort([figures["sndr_db"] for figures in spectra])[len(spectra) // 2])])
 
     details = {
         "corner": os.environ["SIGNOFF_CORNER"], "cap": corner, "parasitics": nodes.source,
@@ -143,6 +212,11 @@ def main():
         "comparator_noise_conversion_uv": noise_conversion * 1e6,
         "comparator_noise_calibration_uv": noise_calibration * 1e6,
         "tie_noise_uv": ties * 1e6,
+        "sampled_noise_uv": kt_c * 1e6,
+        "sampling_network": network.figures(),
+        "sndr_db_by_draw_percentiles": {str(q): float(np.percentile([f["sndr_db"] for f in spectra], q))
+                                        for q in (1, 10, 50, 90, 99)},
+        "conversion_current_ua": {"vdda": current_vdda * 1e6, "vref": current_vref * 1e6},
         "comparator_noise_parts_uv": {mode: dict((name, value) for name, value in estimate.figures())
                                       for mode, estimate in estimates.items()},
     }
@@ -185,6 +259,16 @@ def main():
         ("cmp_noise_uv",          noise_conversion * 1e6),
         ("cmp_noise_cal_uv",      noise_calibration * 1e6),
         ("tie_noise_uv",          ties * 1e6),
+        ("sndr_db",               sndr),
+        ("sfdr_db",               sfdr),
+        ("enob_bits",             enob),
+        ("walden_fj",             walden),
+        ("current_ua",            (current_vdda + current_vref) * 1e6),
+        ("sampling_gain",         network.gain),
+        ("pedestal_mv",           network.pedestal * 1e3),
+        ("sampling_departure_uv", network.figures()["departure_uv"]),
+        ("tracking_tau2_ps",      network.tau2 * 1e12),
+        ("sampled_noise_uv",      kt_c * 1e6),
     )
     for name, value in figures:
         if not np.isfinite(value):

@@ -11,6 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import harness  # noqa: E402
 import seqlog  # noqa: E402
 import modelcheck  # noqa: E402
+import sampling  # noqa: E402
 
 CONVERSIONS = 16
 AMPLITUDE = 10 ** (-1 / 20)          # differential peak, -1 dBFS of the 2 V peak-to-peak full scale
@@ -23,6 +24,8 @@ def main():
     work, header, netlist, vdd, started = run.work, run.header, run.netlist, run.vdd, run.started
 
     matrices, island = run.node_loads()
+    model = modelcheck.Comparison(netlist, matrices, harness.env_cap(), island)
+    sampling_job = sampling.start_at_optimum(work / "sampling", header, netlist, vdd, model.analysis)
     vvp = harness.compile_controller(work)
     plan = seqlog.dry_run(work, "sine", 40000)
     numbers = plan.normal[:CONVERSIONS]
@@ -33,26 +36,34 @@ def main():
     stop_ns = plan.douts[numbers[-1]][1] + harness.PERIOD_NS
 
     deck = harness.deck_text(header, netlist, vvp, "sine", vdd, stop_ns, [(0.0, 0.0)],
-                             sine=(AMPLITUDE, FREQUENCY, delay_ns))
+                             sine=(AMPLITUDE, FREQUENCY, delay_ns), extra_save=["v(SAMPLE)"])
     elapsed = harness.run_ngspice(work, deck, TIMEOUT_S)
     log = seqlog.read(work / "converter_seq.log")
     seqlog.check_against(log, plan)
 
-    waves = harness.read_waves(work / "waves.txt", harness.SAVED)
+    waves = harness.read_waves(work / "waves.txt", harness.SAVED + ["v(SAMPLE)"])
     waves["diff"] = waves["v(xcore.top_p)"] - waves["v(xcore.top_n)"]
     sampled = [harness.value_at(waves, "diff", (log.start_ns(number) + harness.HELD_NS) * 1e-9)
                for number in numbers]
     codes = [log.douts[number][0] for number in numbers]
 
-    model = modelcheck.Comparison(netlist, matrices, harness.env_cap(), island)
+    # the model from the pins, through the sampling network at this corner
+    network, _ = sampling.finish(sampling_job)
+    opening = sampling.openings(waves, [log.start_ns(number) for number in numbers], vdd)
+    pins, slopes = sampling.pins_at(waves, opening)
+    from_pins = model.predict(log.trim_hm, log.trim_ml, network.held(pins, slopes))
     prediction = model.predict(log.trim_hm, log.trim_ml, sampled)
     errors = [abs(a - b) for a, b in zip(codes, prediction.codes)]
+    pin_errors = [abs(a - b) for a, b in zip(codes, from_pins.codes)]
 
     with open(work / "sine_detail.txt", "w") as detail:
         detail.write(f"trims os {log.trim_os} hm {log.trim_hm} ml {log.trim_ml} error {log.cal_error}\n")
-        for volts, code, expected in zip(sampled, codes, prediction.codes):
-            detail.write(f"sampled {volts:+.6f} code {code} model {expected}\n")
+        for pin, slope, volts, code, expected, held_expected in zip(pins, slopes, sampled, codes,
+                                                                    from_pins.codes, prediction.codes):
+            detail.write(f"pins {pin:+.6f} slope {slope * 1e-6:+.4f} V/us sampled {volts:+.6f} code {code} "
+                         f"model {held_expected} pins model {expected}\n")
     print(f"code_error_lsb = {max(errors):.6g}")
+    print(f"code_error_pins_lsb = {max(pin_errors):.6g}")
     print(f"code_min = {min(codes)}")
     print(f"code_max = {max(codes)}")
     print(f"cal_cycles = {log.cal_cycles}")

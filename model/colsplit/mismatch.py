@@ -24,6 +24,8 @@ class MismatchResult:
     lsb: np.ndarray              # V at the comparator, per draw at the optimum
     residual_hm: np.ndarray      # (draws, power-ups) step error at the emulated codes, LSB
     residual_ml: np.ndarray
+    offsets: np.ndarray          # (draws, power-ups) residual comparator offset, LSB
+    trial_levels: np.ndarray     # (draws, 1024) search levels at the first power-up's codes, V
 
     @staticmethod
     def p99(values):
@@ -67,10 +69,12 @@ def mismatch_study(array, parasitics, draws=500, seed=1, vref=1.0, comparator=Co
         at_optimum = (wp[rows, opt_hm, opt_ml], wn[rows, opt_hm, opt_ml])
         at_cal = (wp[rows, cal_hm[:, 0], cal_ml[:, 0]], wn[rows, cal_hm[:, 0], cal_ml[:, 0]])
         lsb = np.abs(Dac(*at_optimum, vref).lsb)
+        calibrated = Dac(*at_cal, vref)
         residual_hm = step_hm[rows[:, None], cal_hm, cal_ml]
         residual_ml = step_ml[rows[:, None], cal_hm, cal_ml]
         parts.append((opt_hm, opt_ml, cal_hm, cal_ml, largest_dnl(*at_optimum, vref),
-                      largest_dnl(*at_cal, vref), lsb, residual_hm, residual_ml))
+                      np.abs(calibrated.dnl()).max(-1), lsb, residual_hm, residual_ml,
+                      offsets, calibrated.trial_levels))
     return MismatchResult(*(np.concatenate(column) for column in zip(*parts)))
 
 

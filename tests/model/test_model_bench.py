@@ -13,16 +13,19 @@ FIGURES = ("dnl_p99_lsb", "reach", "clip_margin_db", "input_scale", "span_v", "s
            "trim_step_hm_max_lsb", "trim_step_ml_max_lsb",
            "bank_reach_hm_lo_lsb", "bank_reach_hm_hi_lsb", "bank_reach_ml_lo_lsb",
            "bank_reach_ml_hi_lsb", "opt_code_hm", "opt_code_ml", "cal_code_error_p_gt1",
-           "residual_step_p99_lsb", "cmp_noise_uv", "cmp_noise_cal_uv", "tie_noise_uv")
+           "residual_step_p99_lsb", "cmp_noise_uv", "cmp_noise_cal_uv", "tie_noise_uv",
+           "sndr_db", "sfdr_db", "enob_bits", "walden_fj", "current_ua", "sampling_gain", "pedestal_mv",
+           "sampling_departure_uv", "tracking_tau2_ps", "sampled_noise_uv")
 
 
 def run(root, workdir, netlist=None, drop=(), **extra):
     env = {key: value for key, value in os.environ.items()
-           if not key.startswith("SIGNOFF_") and key != "COLSPLIT_PARASITICS"}
+           if not key.startswith(("SIGNOFF_", "COLSPLIT_"))}
     env.update(SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27",
                SIGNOFF_SEED="", SIGNOFF_CAP="typ", SIGNOFF_RES="typ", SIGNOFF_VREF="1.0",
                SIGNOFF_NETLIST=str(netlist or root / "tests" / "cases" / "tsc_array_small.spice"),
-               SIGNOFF_DIR=str(workdir), COLSPLIT_PARASITICS="estimate", COLSPLIT_NOISE_UV="300,250")
+               SIGNOFF_DIR=str(workdir), COLSPLIT_PARASITICS="estimate", COLSPLIT_NOISE_UV="300,250",
+               COLSPLIT_SAMPLING=str(root / "tests" / "cases" / "sampling_linear.json"))
     env.update(extra)
     for key in drop:
         env.pop(key)
@@ -67,6 +70,16 @@ def test_figures_at_typical(typical):
     assert values["tie_noise_uv"] == pytest.approx(55.4, abs=0.5)
     assert 0 < values["residual_step_p99_lsb"] < 0.25
     assert "estimate" in result.stderr
+    # 0.3 mV of comparator noise and 55 uV of kT/C beside a 1.845 mV step:
+    # 0.8116 V peak at the comparator over 0.614 mV rms is 59.4 dB, and the
+    # mismatch draws take a little more
+    assert values["sndr_db"] == pytest.approx(59.4, abs=0.4)
+    assert values["sndr_db"] < 59.42
+    assert values["enob_bits"] == pytest.approx((values["sndr_db"] - 1.76) / 6.02)
+    assert values["sampling_gain"] == pytest.approx(0.9106)
+    # 30 uA at 1.2 V and 10 uA at 1.0 V
+    assert values["current_ua"] == pytest.approx(40.0)
+    assert values["walden_fj"] == pytest.approx(46e-6 / (2 ** values["enob_bits"] * 1e6) * 1e15, rel=1e-4)
     details = json.loads((workdir / "model_bench.json").read_text())
     assert details["voted"]["share_more_than_one_code"] == values["cal_code_error_p_gt1"]
 
@@ -86,9 +99,18 @@ def test_quieter_calibration_fewer_codes_off(root, tmp_path):
     assert quiet["cal_code_error_p_gt1"] < 0.5 * loud["cal_code_error_p_gt1"]
 
 
+def test_doubled_comparator_noise_moves_sndr(root, tmp_path):
+    # with q = 1.845 mV: 10 log((q^2/12 + 0.6^2 + 0.055^2)/(q^2/12 + 0.3^2 + 0.055^2)) in mV^2
+    once = figures(run(root, tmp_path, COLSPLIT_NOISE_UV="300,250").stdout)
+    twice = figures(run(root, tmp_path, COLSPLIT_NOISE_UV="600,250").stdout)
+    assert once["sndr_db"] - twice["sndr_db"] == pytest.approx(2.35, abs=0.3)
+    assert twice["cal_code_error_p_gt1"] == once["cal_code_error_p_gt1"]
+
+
 @pytest.mark.parametrize("case", ["missing_variable", "garbled_netlist", "absent_netlist",
                                   "garbled_parasitics", "unknown_cap", "no_header_to_simulate",
-                                  "garbled_noise", "no_header_for_noise"])
+                                  "garbled_noise", "no_header_for_noise", "garbled_sampling",
+                                  "sampling_without_currents", "no_header_for_sampling"])
 def test_failures_exit_nonzero(root, tmp_path, case):
     if case == "missing_variable":
         result = run(root, tmp_path, drop=("SIGNOFF_TEMP",))
@@ -107,6 +129,18 @@ def test_failures_exit_nonzero(root, tmp_path, case):
         result = run(root, tmp_path, drop=("COLSPLIT_PARASITICS",))
     elif case == "no_header_for_noise":
         result = run(root, tmp_path, drop=("COLSPLIT_NOISE_UV",))
+    elif case == "no_header_for_sampling":
+        result = run(root, tmp_path, drop=("COLSPLIT_SAMPLING",))
+    elif case == "garbled_sampling":
+        broken = tmp_path / "sampling.json"
+        broken.write_text((root / "tests" / "cases" / "sampling_linear.json").read_text()[:-40])
+        result = run(root, tmp_path, COLSPLIT_SAMPLING=str(broken))
+    elif case == "sampling_without_currents":
+        data = json.loads((root / "tests" / "cases" / "sampling_linear.json").read_text())
+        del data["conversion_current_ua"]
+        broken = tmp_path / "sampling.json"
+        broken.write_text(json.dumps(data))
+        result = run(root, tmp_path, COLSPLIT_SAMPLING=str(broken))
     elif case == "garbled_noise":
         result = run(root, tmp_path, COLSPLIT_NOISE_UV="300;x")
     else:

@@ -21,7 +21,7 @@ colsplit-sar is a 10-bit, 1 MS/s fully differential SAR ADC IP in IHP SG13G2. It
 
 ## 2. Results
 
-The table lists every row of the specification and the project's own rows with their limits. Every figure comes from one clean-clone CI run of 2026-12-24 on commit 5696f24 (`bash .ci/run`, whose `signoff run signoff/colsplit.toml` and `signoff run signoff/colsplit_array.toml` made them; per-corner values from its `spec/values.csv`); a second clean-clone run on commit 78c272f gave the same values in every row. "Extracted" means the drawn capacitor array with both trim banks, extracted, inside a transistor run whose other blocks are schematics; "model" means the Python model fed by block simulations of the same run. Rows that are not met or not built stand in `signoff/pending` with their reasons.
+The table lists every row of the specification and the project's own rows with their limits. Except where a row names another run, every figure comes from one clean-clone CI run of 2026-12-24 on commit 5696f24 (`bash .ci/run`, whose `signoff run signoff/colsplit.toml` and `signoff run signoff/colsplit_array.toml` made them; per-corner values from its `spec/values.csv`); a second clean-clone run on commit 78c272f gave the same values in every row. "Extracted" means the drawn capacitor array with both trim banks, extracted, inside a transistor run whose other blocks are schematics; "model" means the Python model fed by block simulations of the same run. Rows that are not met or not built stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | 3 mismatch samples at tt | Source |
 |-----|-------|----|---------|--------|--------------------------|--------|
@@ -45,9 +45,9 @@ The table lists every row of the specification and the project's own rows with t
 | Largest DNL after calibration, 99th percentile of 500 draws (LSB) | at most 0.7 | 0.416 | 0.416 | 0.432 | | model, model bench |
 | Power-ups more than one trim code off under comparator noise (share, own row) | at most 0.01 | 0.242 | 0.152 | 0.388 | | model, model bench: **missed**, pending |
 | Drawn array's boundary step at its own optimum codes (LSB) | at most 0.25 | 0.030 | 0.025 | 0.041 | | extracted, array |
-| SNDR at -1 dBFS near Nyquist (dB) | at least 58 (stretch 60) | not built | | | | pending |
-| Controller bench failures, unknown outputs after reset | 0, 0 | not built | | | | pending |
-| Controller flow: route violations, slow and fast slack | 0, at least 0 ns | not built | | | | pending |
+| SNDR at -1 dBFS near Nyquist, median of 500 draws (dB) | at least 58 (stretch 60) | 59.49 | 59.23 | 58.02 | | model, model bench (`signoff sim ... model`, 2026-12-24, one corner a run) |
+| Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | Icarus, logic (`signoff sim ... logic`, 2026-12-24) |
+| Controller flow: route violations, slow and fast slack (ns) | 0, at least 0 | 0, 0.000, 0.000 | | | | OpenROAD, flow (helper run of `signoff sim` with the flow bench, 2026-12-24) |
 
 Beside the rows, the same run printed the comparator's noise estimated from `.noise` (an estimate, since ngspice has no periodic noise analysis: 228, 170 and 303 uV rms at tt, ss_cold and ff_hot, model bench `cmp_noise_uv`), the residual boundary step's 99th percentile after the emulated calibration (0.21, 0.17 and 0.24 LSB), the input scaling's margin (1.46, 1.79 and 1.04 Cu) and the largest voltage across an X switch (0.78 V). At +-0.99 V the codes were 21 and 1001 at tt, 23 and 998 at ss_cold, 18 and 1003 at ff_hot, so the whole 2 V range converts without clipping. The trim codes found were H-M 13, M-L 14 at tt (the model's optimum), 15 and 13 at ss_cold (optimum 14, 14) and 12 and 14 at ff_hot (optimum 11, 14).
 
@@ -97,6 +97,9 @@ Open, each in `signoff/pending` with its reason:
 
 - The calibration under comparator noise (own row cal_noise_share) misses at every corner after three recorded attempts: the comparator's noise, estimated from `.noise`, is six times what the row needs at ff_hot.
 - The comparator's noise is 21 % over the plan's 250 uV at ff_hot, its current with the latch capacitors is over the plan's budget, its trim step is 0.708 mV with slow passives against fast MOS (a crossing, outside CI), and its deck's measurements have no known-answer tests.
-- Not built yet: the error and noise model with the SNDR row, the model fed from the pin voltages (review finding V4), the controller's self-checking bench and reset test, its OpenROAD flow, the three circuit and logic faults, the whole converter at the crossings, and the datasheet.
+- The error and noise model gives the SNDR row from the sampling bench, the extracted node loads, the comparator's `.noise` estimate and 500 mismatch draws at their calibrated codes. It meets 58 dB at every corner, with only 0.02 dB to spare at ff_hot, where the median SFDR is 64 dB against 74 dB at tt. The cause of that spur is not yet found.
+- The controller passes its self-checking bench and reset test around the model, and its planted rounding fault is caught. It goes through the PDK's stock OpenROAD flow with no route violation. The flow's slack reads exactly 0 at both corners because the paths into the comparator clock gate's latch borrow time, and the gate's setup side has no check yet.
+- The model fed from the pin voltages (review finding V4) is printed beside the judged comparison, which still uses the held top plates, until it has run at every corner.
+- Not built yet: the two circuit faults, the whole converter at the crossings, and the datasheet.
 
 The design differs from the plan in places, each with its note in `doc/notes/` and, where the plan's architecture changed, its review in the colsplit-sar design review: the input scaling on H2 and H1, the first trial decided on the held sample, X1 and X2 tied to 0.4 VREF in calibration, the trim banks' off plates biased while sampling, the bottom-plate drivers scaled with their loads, and the comparator's sixth trim bit and latch capacitors.
