@@ -1,0 +1,13 @@
+# SNDR: third harmonic of the floating nodes' charge at ff_hot
+
+## Failure
+
+The error model gives a median SNDR of 58.02 dB at ff_hot against 59.49 dB at tt and 59.23 dB at ss_cold (model bench, extracted array with schematic blocks, `signoff sim signoff/colsplit.toml model --corner X` runs of 2026-12-24). The row holds, with 0.02 dB to spare. In the median draw the largest spur at ff_hot is the third harmonic at -64.9 dBc, where tt has its largest spur, the fifth, at -71.6 dBc.
+
+## Cause
+
+The model adds to every held sample the shift that the non-linear charge of TOP, X1 and X2 gives at the end of a conversion. It is taken from the small-signal node capacitances at nine held levels (nodecap runs of the same model bench). A cubic fitted to that shift over the -1 dBFS sine's range (+-0.81 V at the top plates) has a coefficient of -4.09 mV/V^3 at ff_hot and -0.68 mV/V^3 at tt. That coefficient gives a third harmonic of 0.545 mV, which is -63.5 dBc of the 0.811 V peak and agrees with the spectrum. The sampling network's own departure from a straight line (219 uV at ff_hot) and its signal-dependent tracking delay (-27 ps/V^2) contribute far less. The shift is the one the converter bench already uses to predict its DC codes, and those agree with the transistors within 1 LSB at every corner.
+
+## Fix
+
+None yet. The junctions on X1 and X2 (trim switches, X ties and the calibration ties) are the likely source, since the floating nodes swing furthest at ff_hot. The next step is to split the shift by node and by device, and then to shrink those junctions or bias their wells. Until then the row is met with the figures above, and it is read again at every CI run.
