@@ -8,7 +8,7 @@ CONFIG  := signoff/colsplit.toml
 ARRAY_CONFIG := signoff/colsplit_array.toml
 BUILD   := build
 
-.PHONY: all setup netlists rtl gds converter crossings flow test test-model test-rtl signoff pending clean
+.PHONY: all setup netlists rtl gds converter crossings flow plots test test-model test-rtl signoff pending clean
 
 all: netlists rtl
 
@@ -17,7 +17,7 @@ all: netlists rtl
 # ==============================================================================
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest klayout matplotlib
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e model
 
 netlists:
@@ -64,6 +64,22 @@ crossings: setup all gds
 
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# ==============================================================================
+# Datasheet plots, outside CI
+# ==============================================================================
+# The model bench takes about 4 minutes, the converter bench about 20.
+
+PLOTS := $(BUILD)/plots
+
+# signoff sim exits non-zero while a row on the pending list misses, so its
+# status is ignored here; plots.py then fails on any output a bench did not write.
+plots: setup all gds
+	rm -rf $(PLOTS)
+	-signoff sim $(CONFIG) model --corner tt --out $(PLOTS)/model
+	-signoff sim $(CONFIG) converter --corner tt --samples 0 --out $(PLOTS)/converter
+	$(PYTHON) tools/plots.py $(PLOTS) doc/plots
+	$(PYTHON_EXE) layout/layout_png.py
 
 # ==============================================================================
 # Tests and sign-off

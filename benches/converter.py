@@ -67,18 +67,31 @@ def top_extremes(waves, start_s, vdd):
 
 def main():
     run = harness.Run()
-    work, header, netlist, vdd, started = run.work, run.header, run.netlist, run.vdd, run.started
 
     # The model holds the nominal capacitances. A mismatch sample draws its own,
     # so there the model's optimum, steps and codes would not be that sample's:
     # its node loads are not measured and no model comparison is made or printed.
-    mismatch_sample = bool(os.environ.get("SIGNOFF_SEED", ""))
+    model, sampling_job = None, None
+    if not os.environ.get("SIGNOFF_SEED", ""):
+        model = modelcheck.measured(run.work / "nodecap", run.header, run.netlist, run.vdd, harness.env_cap())
+        sampling_job = sampling.start_at_optimum(run.work / "sampling", run.header, run.netlist, run.vdd,
+                                                 model.analysis)
 
-    # node capacitances and the sampling network for the model, the latter beside the main run
-    if not mismatch_sample:
-        matrices, island = run.node_loads()
-        model = modelcheck.Comparison(netlist, matrices, harness.env_cap(), island)
-        sampling_job = sampling.start_at_optimum(work / "sampling", header, netlist, vdd, model.analysis)
+    # the sampling network runs beside the main transient and dies with it
+    try:
+        figures = convert(run, sampling_job, model)
+    except BaseException:
+        if sampling_job:
+            sampling.stop(sampling_job)
+        raise
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def convert(run, sampling_job, model):
+    """The transient and its figures; the model comparison only where a model is given."""
+    work, header, netlist, vdd, started = run.work, run.header, run.netlist, run.vdd, run.started
+    mismatch_sample = model is None
 
     # controller build and its timeline
     vvp = harness.compile_controller(work)
@@ -128,23 +141,24 @@ def main():
             for when in opens]
     figures["span_v"] = input_span(pins, codes)
 
-    prediction = None
+    held = None
     if not mismatch_sample:
         # the model from the pins, through the sampling network at this corner
-        network, _ = sampling.finish(sampling_job)
+        network, _, _ = sampling.finish(sampling_job)
         opening = sampling.openings(waves, [log.start_ns(number) for number in numbers], vdd)
         pin_levels, pin_slopes = sampling.pins_at(waves, opening)
         from_pins = model.predict(log.trim_hm, log.trim_ml, network.held(pin_levels, pin_slopes))
-        prediction = model.predict(log.trim_hm, log.trim_ml, sampled)
-        figures["trim_hm_code_error"] = abs(log.trim_hm - prediction.optimum_hm)
-        figures["trim_ml_code_error"] = abs(log.trim_ml - prediction.optimum_ml)
+        held = model.predict(log.trim_hm, log.trim_ml, sampled)
+        figures["trim_hm_code_error"] = abs(log.trim_hm - held.optimum_hm)
+        figures["trim_ml_code_error"] = abs(log.trim_ml - held.optimum_ml)
         figures["model_agreement_lsb"] = max(
-            abs(prediction.step_hm_trimmed - steps["trimmed"][0]),
-            abs(prediction.step_ml_trimmed - steps["trimmed"][1]),
-            abs(prediction.step_hm_mid - steps["untrimmed"][0]),
-            abs(prediction.step_ml_mid - steps["untrimmed"][1]))
-        figures["dc_code_error_lsb"] = max(abs(a - b) for a, b in zip(codes, prediction.codes))
-        figures["dc_pins_code_error_lsb"] = max(abs(a - b) for a, b in zip(codes, from_pins.codes))
+            abs(held.step_hm_trimmed - steps["trimmed"][0]),
+            abs(held.step_ml_trimmed - steps["trimmed"][1]),
+            abs(held.step_hm_mid - steps["untrimmed"][0]),
+            abs(held.step_ml_mid - steps["untrimmed"][1]))
+        # the model fed the pins is judged; the held top plates stay as a diagnostic
+        figures["dc_code_error_lsb"] = max(abs(a - b) for a, b in zip(codes, from_pins.codes))
+        figures["dc_held_code_error_lsb"] = max(abs(a - b) for a, b in zip(codes, held.codes))
 
     window = (log.start_ns(numbers[0]) * 1e-9, (log.start_ns(numbers[-1]) + 16 * harness.PERIOD_NS) * 1e-9)
     current = -(harness.average(waves, "i(VDDA)", *window) + harness.average(waves, "i(VREFSRC)", *window))
@@ -167,23 +181,22 @@ def main():
 
     with open(work / "converter_detail.txt", "w") as detail:
         detail.write(f"trims os {log.trim_os} hm {log.trim_hm} ml {log.trim_ml} error {log.cal_error}\n")
-        if prediction is None:
+        if held is None:
             detail.write("optimum none: mismatch sample, the model holds the nominal capacitances, "
                          "so no model comparison is printed\n")
         else:
-            detail.write(f"optimum hm {prediction.optimum_hm} ml {prediction.optimum_ml}\n")
+            detail.write(f"optimum hm {held.optimum_hm} ml {held.optimum_ml}\n")
         detail.write(f"steps trimmed {steps['trimmed']} untrimmed {steps['untrimmed']}\n")
-        if prediction is not None:
-            detail.write(f"model trimmed {prediction.step_hm_trimmed} {prediction.step_ml_trimmed} "
-                         f"mid {prediction.step_hm_mid} {prediction.step_ml_mid}\n")
+        if held is not None:
+            detail.write(f"model trimmed {held.step_hm_trimmed} {held.step_ml_trimmed} "
+                         f"mid {held.step_hm_mid} {held.step_ml_mid}\n")
         for index, (level, pin, volts, code) in enumerate(zip(DC_LEVELS, pins, sampled, codes)):
             line = f"level {level:+.3f} pins {pin:+.6f} sampled {volts:+.6f} code {code}"
-            if prediction is not None:
-                line += f" model {prediction.codes[index]} pins model {from_pins.codes[index]}"
+            if held is not None:
+                line += f" pins model {from_pins.codes[index]} held model {held.codes[index]}"
             detail.write(line + "\n")
             print(f"# {line}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":

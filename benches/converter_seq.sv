@@ -28,6 +28,7 @@
 // release, so cal_done shows cycle=CAL_CYCLES.
 //
 //   mode     name=converter cal_cycles=96
+//   trim     t_ns= cycle= os= ml= hm=                 trims at cycle 0, then each change
 //   cal_done t_ns= cycle= os= ml= hm= ml1= ml2= hm1= hm2= error=
 //   sample   t_ns= cycle= conv= hold= os= ml= hm=     cycle 0 of a conversion
 //   hold     t_ns= cycle= conv= code=                 hold code on the DAC
@@ -141,8 +142,26 @@ module converter_seq #(
     int conversion = 0;
     int ml_first, ml_second, hm_first, hm_second;
 
-    always @(posedge clk)
+    // Sampled before the edge's nonblocking updates, so the edge that raises
+    // cal_done still counts as calibrating and its last trim change is logged.
+    logic calibrating = 1'b0;
+
+    always @(posedge clk) begin
         cycle = rst_n ? cycle + 1 : -1;
+        calibrating = rst_n && !cal_done;
+        if (cycle == 0)
+            log_trim();
+    end
+
+    always @(trim_os or trim_ml or trim_hm)
+        if (rst_n && calibrating && cycle > 0)
+            log_trim();
+
+    task automatic log_trim();
+        $fdisplay(log_file, "trim t_ns=%0.3f cycle=%0d os=%0d ml=%0d hm=%0d",
+                  $realtime, cycle, trim_os, trim_ml, trim_hm);
+        $fflush(log_file);
+    endtask
 
     always @(posedge clk) begin
         if (rst_n && u_ctrl.run_end) begin

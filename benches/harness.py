@@ -35,6 +35,8 @@ OUTPUT_BITS = (["SAMPLE", "CAL", "CMP_CLK"]
                + [f"TRIM_OS{i}" for i in range(6)]
                + ["DOUT_VALID", "CAL_DONE", "CAL_ERROR"])
 CORE_INPUTS = OUTPUT_BITS[:-3]
+BROKEN = ("simulation interrupted", "imestep too small", "co-simulator input counts",
+          "co-simulator output counts", "Unable to open input file")
 SAVED = ["v(xcore.top_p)", "v(xcore.top_n)", "v(xcore.x1_p)", "v(xcore.x1_n)",
          "v(xcore.x2_p)", "v(xcore.x2_n)", "i(VDDA)", "i(VREFSRC)", "v(VINP)", "v(VINN)"]
 
@@ -55,20 +57,6 @@ class Run:
         self.netlist = env("SIGNOFF_NETLIST")
         self.vdd = float(env("SIGNOFF_VDD"))
         self.started = time.time()
-
-    def node_loads(self):
-        """Capacitance matrices at three trim codes, and the nodes' non-linear charge over the input range.
-
-        The held sample sits at VCM times the share of the input that TOP keeps,
-        so the non-linear charge is taken about that level.
-        """
-        import modelcheck
-        import nodecap
-        folder = self.work / "nodecap"
-        matrices = nodecap.measure(folder, self.header, self.netlist, str(CORE), self.vdd)
-        common = VCM * modelcheck.Comparison(self.netlist, matrices, env_cap()).analysis.scale
-        levels = nodecap.measure_levels(folder, self.header, self.netlist, str(CORE), self.vdd, common=common)
-        return matrices, nodecap.island_charge(levels)
 
 
 def env_cap():
@@ -205,20 +193,29 @@ def run_ngspice(work, deck, timeout_s):
     elapsed = time.time() - start
     log = run.stdout + run.stderr
     (work / "ngspice.log").write_text(log)
-    broken = ("simulation interrupted", "co-simulator input counts", "co-simulator output counts",
-              "Unable to open input file")
-    if run.returncode != 0 or re.search(r"^\s*(Error|ERROR)", log, re.M) or any(text in log for text in broken):
-        raise RuntimeError(f"ngspice failed (exit {run.returncode}), see {work / 'ngspice.log'}")
+    check_log(run.returncode, log, work / "ngspice.log")
     if not (work / "waves.txt").exists():
         raise RuntimeError("ngspice wrote no waveforms")
     return elapsed
 
 
-def read_waves(path, names):
+def check_log(returncode, log, where):
+    """Raise when an ngspice run failed. A run that stops early can still exit 0."""
+    if returncode != 0 or re.search(r"^\s*(Error|ERROR)", log, re.M) or any(text in log for text in BROKEN):
+        raise RuntimeError(f"ngspice failed (exit {returncode}), see {where}")
+
+
+def read_waves(path, names, least_rows=2):
     """Columns of a wrdata file: each vector is written as a time, value pair."""
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * len(names):
-        raise RuntimeError(f"{path}: expected {2 * len(names)} columns, read {data.shape}")
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise RuntimeError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise RuntimeError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * len(names) or data.shape[0] < least_rows:
+        raise RuntimeError(f"{path}: expected {2 * len(names)} columns and {least_rows} rows, read {data.shape}")
     waves = {"time": data[:, 0]}
     for index, name in enumerate(names):
         waves[name] = data[:, 2 * index + 1]

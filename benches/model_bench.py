@@ -13,16 +13,14 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from colsplit import (Comparator, MismatchResult, Parasitics, analyse,  # noqa: E402
-                      cap_corner, clip_margin_db, code_error_table, mismatch_study,
+from colsplit import (Comparator, Dac, MismatchResult, Parasitics, analyse,  # noqa: E402
+                      cap_corner, grid_weights, clip_margin_db, code_error_table, mismatch_study,
                       read_array, tie_noise, top_capacitance, unit_size_sweep)
-from colsplit import errors  # noqa: E402
+from colsplit import errors, splits  # noqa: E402
 from colsplit.sampling import SamplingNetwork, sampled_noise  # noqa: E402
 import cmpnoise  # noqa: E402
 import modelcheck  # noqa: E402
-import nodecap  # noqa: E402
 import sampling  # noqa: E402
-from harness import CORE  # noqa: E402
 
 REQUIRED = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
             "SIGNOFF_SEED", "SIGNOFF_RES", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -35,6 +33,7 @@ VCM            = 0.6        # V, input common mode and calibration tie
 VOTED_BITS     = 2
 VOTES          = 3
 UNIT_SIDES     = (3.0, 4.0, 5.1, 6.0)
+SPLIT          = (6, 2, 2)  # h, m, l of the array in the netlist
 
 
 def log(text):
@@ -53,13 +52,13 @@ def environment():
     return cap_corner(cap), float(vref)
 
 
-def parasitics(array, unit):
-    """Node loads from a small-signal run of the core at this corner, or as COLSPLIT_PARASITICS says.
+def parasitics(array, unit, corner):
+    """Node loads from small-signal runs of the core at this corner, or as COLSPLIT_PARASITICS says.
 
-    Returns the loads and the measured matrices, None where they are not simulated.
+    Returns the loads and the measured comparison, None where nothing is simulated.
     """
     choice = os.environ.get("COLSPLIT_PARASITICS", "")
-    matrices = None
+    comparison = None
     if choice == "estimate":
         chosen = Parasitics.estimate(unit)
     elif choice:
@@ -67,11 +66,11 @@ def parasitics(array, unit):
     else:
         if "SIGNOFF_HEADER" not in os.environ:
             raise RuntimeError("SIGNOFF_HEADER is not set, so the node loads cannot be simulated")
-        matrices = nodecap.measure(Path(os.environ["SIGNOFF_DIR"]) / "nodecap", os.environ["SIGNOFF_HEADER"],
-                                   os.environ["SIGNOFF_NETLIST"], str(CORE), float(os.environ["SIGNOFF_VDD"]))
-        chosen = modelcheck.parasitics_from(array, matrices)
+        comparison = modelcheck.measured(Path(os.environ["SIGNOFF_DIR"]) / "nodecap", os.environ["SIGNOFF_HEADER"],
+                                         os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), corner)
+        chosen = comparison.parasitics
     log(f"node parasitics from {chosen.source}: P {chosen.p} F, N {chosen.n} F, f_off {chosen.f_off}")
-    return chosen, matrices
+    return chosen, comparison
 
 
 def sampling_network(result):
@@ -86,8 +85,9 @@ def sampling_network(result):
         currents = data.get("conversion_current_ua")
         if not isinstance(currents, dict) or set(currents) != {"vdda", "vref"}:
             raise RuntimeError(f"COLSPLIT_SAMPLING '{given}' holds no conversion currents")
+        blocks = {tuple(key.split()[::-1]): value * 1e-6 for key, value in data.get("block_current_ua", {}).items()}
         log(f"sampling network from COLSPLIT_SAMPLING: {given}")
-        return lambda: (network, (currents["vdda"] * 1e-6, currents["vref"] * 1e-6))
+        return lambda: (network, (currents["vdda"] * 1e-6, currents["vref"] * 1e-6), blocks)
     if "SIGNOFF_HEADER" not in os.environ:
         raise RuntimeError("SIGNOFF_HEADER is not set, so the sampling network cannot be simulated")
     job = sampling.start_at_optimum(Path(os.environ["SIGNOFF_DIR"]) / "sampling", os.environ["SIGNOFF_HEADER"],
@@ -95,17 +95,25 @@ def sampling_network(result):
     return lambda: sampling.finish(job)
 
 
-def charge_shift(array, nodes, matrices, result, corner):
-    """The floating nodes' non-linear charge as a shift of the held difference, or None without matrices."""
-    if matrices is None:
+def charge_shift(comparison, result):
+    """The floating nodes' non-linear charge as a shift of the held difference, or None unmeasured."""
+    if comparison is None:
         log("no node matrices, so the model leaves out the floating nodes' non-linear charge")
         return None
-    folder = Path(os.environ["SIGNOFF_DIR"]) / "nodecap"
-    levels = nodecap.measure_levels(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                    str(CORE), float(os.environ["SIGNOFF_VDD"]), common=VCM * result.scale)
-    comparison = modelcheck.Comparison(os.environ["SIGNOFF_NETLIST"], matrices, corner,
-                                       nodecap.island_charge(levels))
     return lambda held: comparison.charge_shift(result.opt_hm, result.opt_ml, held)
+
+
+def capacitance_totals(array):
+    """Half P's cap_cmim total in Cu, the smallest conventional split at the split's mid-code sigma, the 14-bit example."""
+    values = array.values()
+    half = sum(value for capacitor, value in zip(array.capacitors, values)
+               if capacitor.half == "P" and not capacitor.wiring)
+    conventional = splits.smallest_conventional(splits.tsc_split(*SPLIT).sigma)
+    if conventional is None:
+        raise RuntimeError(f"no conventional split matches the mid-code sigma of split {SPLIT}")
+    return {"array_total_cu": half / array.unit(), "conventional_total_cu": conventional.total,
+            "example_14_total_cu": splits.example_14().total,
+            "example_14_conventional_cu": splits.example_14_conventional().total}
 
 
 def sine_record(study, model, seed):
@@ -165,7 +173,7 @@ def main():
 
     array = read_array(os.environ["SIGNOFF_NETLIST"], corner)
     unit = array.unit()
-    nodes, matrices = parasitics(array, unit)
+    nodes, comparison = parasitics(array, unit, corner)
     log(f"cap corner {corner}, Cu {unit * 1e15:.2f} fF, {len(array.capacitors)} cap_cmim instances")
     result = analyse(array, nodes, vref)
     sampled = sampling_network(result)
@@ -185,8 +193,8 @@ def main():
     # Errors and noise of a conversion
     # ==========================================================================
 
-    shift = charge_shift(array, nodes, matrices, result, corner)
-    network, (current_vdda, current_vref) = sampled()
+    shift = charge_shift(comparison, result)
+    network, (current_vdda, current_vref), blocks = sampled()
     kt_c = sampled_noise(top_capacitance(array, nodes, result.opt_hm, result.opt_ml),
                          float(os.environ["SIGNOFF_TEMP"]))
     model = errors.ErrorModel(network, kt_c, noise_conversion, shift)
@@ -197,8 +205,15 @@ def main():
     enob = float(errors.enob(sndr))
     power = current_vdda * float(os.environ["SIGNOFF_VDD"]) + current_vref * vref
     walden = errors.walden_fj(power, enob)
-    np.save(workdir / "sine_codes_median_draw.npy",
-            codes[int(np.argsort([figures["sndr_db"] for figures in spectra])[len(spectra) // 2])])
+
+    # the median draw's record and linearity, for the datasheet's plots
+    median = int(np.argsort([figures["sndr_db"] for figures in spectra])[len(spectra) // 2])
+    np.save(workdir / "sine_codes_median_draw.npy", codes[median])
+    drawn_p, drawn_n = grid_weights(array, nodes, array.draw(DRAWS, seed)[median:median + 1])
+    cal_hm, cal_ml = int(voted.cal_hm[median, 0]), int(voted.cal_ml[median, 0])
+    drawn = Dac(drawn_p[0, cal_hm, cal_ml], drawn_n[0, cal_hm, cal_ml], vref)
+    np.savez(workdir / "linearity_median_draw.npz", dnl=drawn.dnl(), inl=drawn.inl(),
+             draw=median, hm=cal_hm, ml=cal_ml)
 
     details = {
         "corner": os.environ["SIGNOFF_CORNER"], "cap": corner, "parasitics": nodes.source,
@@ -217,6 +232,7 @@ def main():
         "sndr_db_by_draw_percentiles": {str(q): float(np.percentile([f["sndr_db"] for f in spectra], q))
                                         for q in (1, 10, 50, 90, 99)},
         "conversion_current_ua": {"vdda": current_vdda * 1e6, "vref": current_vref * 1e6},
+        "block_current_ua": {f"{block} {supply}": value * 1e6 for (supply, block), value in sorted(blocks.items())},
         "comparator_noise_parts_uv": {mode: dict((name, value) for name, value in estimate.figures())
                                       for mode, estimate in estimates.items()},
     }
@@ -269,6 +285,7 @@ def main():
         ("sampling_departure_uv", network.figures()["departure_uv"]),
         ("tracking_tau2_ps",      network.tau2 * 1e12),
         ("sampled_noise_uv",      kt_c * 1e6),
+        *capacitance_totals(array).items(),
     )
     for name, value in figures:
         if not np.isfinite(value):

@@ -19,6 +19,8 @@ from colsplit import analysis  # noqa: E402
 from colsplit.array import HALVES, MID_CODE, Parasitics  # noqa: E402
 from colsplit.dac import Dac  # noqa: E402
 from colsplit.netlist import read_array  # noqa: E402
+import nodecap  # noqa: E402
+from harness import CORE, VCM  # noqa: E402
 
 HALF_INDEX = {"P": slice(0, 3), "N": slice(3, 6)}
 HM_BANK, X1 = 0, 1
@@ -98,3 +100,17 @@ class Comparison:
         codes = [int(code) for code in dac.convert(held + self.charge_shift(hm, ml, held))]
         return Prediction(self.analysis.opt_hm, self.analysis.opt_ml, step_hm, step_ml,
                           mid_hm, mid_ml, codes, float(dac.reach))
+
+
+def measured(folder, header, netlist, vdd, cap):
+    """Comparison at the node loads of small-signal runs of the core, with the nodes' non-linear charge.
+
+    The held sample sits at VCM times the share of the input that TOP keeps,
+    so the non-linear charge is taken about that level.
+    """
+    matrices = nodecap.measure(folder, header, netlist, str(CORE), vdd)
+    comparison = Comparison(netlist, matrices, cap)
+    levels = nodecap.measure_levels(folder, header, netlist, str(CORE), vdd,
+                                    common=VCM * comparison.analysis.scale)
+    comparison.island = nodecap.island_charge(levels)
+    return comparison

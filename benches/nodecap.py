@@ -11,12 +11,11 @@ impedance columns, and its imaginary part over omega is the capacitance matrix.
 import json
 import os
 import pathlib
-import re
 import subprocess
 
 import numpy as np
 
-from harness import core_ports
+from harness import check_log, core_ports
 
 NODES = ["TOP_P", "X1_P", "X2_P", "TOP_N", "X1_N", "X2_N"]
 FREQUENCY = 1e6
@@ -87,8 +86,7 @@ def run_matrix(folder, deck, timeout):
     run = subprocess.run(["ngspice", "-b", "nodecap.sp"], cwd=folder, capture_output=True,
                          text=True, timeout=timeout)
     (folder / "nodecap.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^\s*Error", run.stdout + run.stderr, re.M):
-        raise RuntimeError(f"node capacitance run failed, see {folder / 'nodecap.log'}")
+    check_log(run.returncode, run.stdout + run.stderr, folder / "nodecap.log")
     return capacitance_matrix([read_column(folder / f"column{index}.txt") for index in range(len(NODES))])
 
 

@@ -21,7 +21,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 from colsplit import errors  # noqa: E402
 from colsplit.sampling import SamplingError, SamplingNetwork, fit_tracking  # noqa: E402
-from harness import CORE, VCM, core_ports, inverter  # noqa: E402
+from harness import CORE, VCM, check_log, core_ports, inverter, read_waves  # noqa: E402
 
 DC_LEVELS = (-0.99,) + tuple(0.125 * step for step in range(-7, 8)) + (0.99,)
 SINE_SAMPLES = 12
@@ -38,6 +38,12 @@ EDGE_NS = 0.1
 OFFSET_MID_CODE = 32
 TIMEOUT_S = 20 * 60
 SAVED = ["v(xcore.top_p)", "v(xcore.top_n)", "v(VINP)", "v(VINN)", "v(SAMPLE)", "i(VDDA)", "i(VREFSRC)"]
+
+# blocks of sar_core by cell, for the current of each
+BLOCKS = {"boot_switch": "sampling", "cs_release": "sampling", "cal_vcm": "ties", "trim_bias": "trim",
+          "trim_switch": "trim", "comparator": "comparator", "bias": "bias", "sw_driver": "drivers",
+          "sw_driver_rel": "drivers"}
+SUPPLIES = ("VDDA", "VREF")
 
 # bottom-plate patterns, bit 10 (H5) first down to bit 0 (CAL)
 PAT_SAMPLE = 0b100_0000_0000
@@ -128,7 +134,48 @@ def input_pwl(conversions, starts):
 # Deck
 # ==============================================================================
 
-def deck_text(header, netlist, vdd, trims, amplitude, frequency, codes):
+def split_supplies(text):
+    """sar_core with each block's VDDA and VREF through its own 0 V source, and the probes' names.
+
+    The bench includes this copy of the core so that every block's current can
+    be read.
+    """
+    logical = []
+    for line in text.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+
+    lines, probes = [], {}
+    inside = False
+    for line in logical:
+        words = line.split()
+        if words[:2] == [".subckt", "sar_core"]:
+            inside = True
+        elif words[:1] == [".ends"] and inside:
+            for (supply, block), source in sorted(probes.items()):
+                lines.append(f"{source} {supply} {supply}_{block} 0")
+            inside = False
+        elif inside and len(words) > 1 and words[0].upper().startswith("X"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            cell = nodes[-1]
+            used = [supply for supply in SUPPLIES if supply in nodes[:-1]]
+            if used and cell not in BLOCKS:
+                raise SamplingError(f"sar_core instance {words[0]} of {cell} takes {', '.join(used)} "
+                                    f"and belongs to no block")
+            for supply in used:
+                block = BLOCKS[cell]
+                probes[(supply, block)] = f"VI{supply}_{block}"
+                words = [f"{word}_{block}" if word == supply else word for word in words]
+            line = " ".join(words)
+        lines.append(line)
+    if not probes:
+        raise SamplingError("no block of sar_core takes VDDA or VREF")
+    return "\n".join(lines) + "\n", {key: f"i(v.xcore.{source.lower()})" for key, source in probes.items()}
+
+
+def deck_text(header, netlist, vdd, trims, amplitude, frequency, codes, core=CORE, probes=()):
     """Core with every control from a source through one real inverter."""
     conversions, starts, events = timeline(codes)
     count = len(DC_LEVELS) + SINE_SAMPLES
@@ -138,7 +185,7 @@ def deck_text(header, netlist, vdd, trims, amplitude, frequency, codes):
     hm, ml, offset = trims
 
     lines = ["* colsplit-sar sampling network",
-             f".include {header}", f".include {netlist}", f".include {CORE}", "",
+             f".include {header}", f".include {netlist}", f".include {core}", "",
              "* supplies",
              f"VDDA VDDA 0 {vdd}", f"VDDD VDDD 0 {vdd}", "VSSA VSSA 0 0",
              "VREFSRC VREFSRC 0 1.0", "RREF VREFSRC VREF 10", "CREF VREF 0 1n", "",
@@ -166,10 +213,10 @@ def deck_text(header, netlist, vdd, trims, amplitude, frequency, codes):
               *inverter("LOADCMP", "CMPP", "CMPLOAD"), "",
               "XCORE " + " ".join(core_ports()) + " sar_core", "",
               ".option method=gear reltol=1e-4",
-              ".save " + " ".join(SAVED),
+              ".save " + " ".join(SAVED + list(probes)),
               f".tran 0.5n {stop_ns:.1f}n 0 uic",
               ".control", "set num_threads=1", "run",
-              "wrdata sampling_waves.txt " + " ".join(SAVED),
+              "wrdata sampling_waves.txt " + " ".join(SAVED + list(probes)),
               ".endc", ".end"]
     window = (conversions[0], conversions[-1] + CONVERSION_CYCLES * CYCLE_NS)
     return "\n".join(lines) + "\n", starts[:count], window
@@ -196,17 +243,28 @@ def start(folder, header, netlist, vdd, trims, amplitude, frequency, codes):
     """Write the deck and start ngspice; finish() waits for it."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck, starts, window = deck_text(header, netlist, vdd, trims, amplitude, frequency, codes)
+    core, probes = split_supplies(CORE.read_text())
+    (folder / "sar_core_probed.spice").write_text(core)
+    deck, starts, window = deck_text(header, netlist, vdd, trims, amplitude, frequency, codes,
+                                     folder / "sar_core_probed.spice", probes.values())
     (folder / "sampling.sp").write_text(deck)
     log = open(folder / "ngspice.log", "w")
     process = subprocess.Popen(["ngspice", "-b", "sampling.sp"], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, text=True)
     return {"folder": folder, "process": process, "log": log, "starts": starts, "window": window, "vdd": vdd,
-            "started": time.time(), "codes": list(codes)}
+            "started": time.time(), "codes": list(codes), "probes": probes}
+
+
+def stop(job):
+    """Kill a sampling run whose bench failed elsewhere."""
+    if job["process"].poll() is None:
+        job["process"].kill()
+        job["process"].wait()
+    job["log"].close()
 
 
 def finish(job, timeout_s=TIMEOUT_S):
-    """Sampling network, and the VDDA and reference currents over the two conversions (A)."""
+    """Sampling network, the VDDA and reference currents over the two conversions, and each block's (A)."""
     folder, process = job["folder"], job["process"]
     try:
         process.wait(timeout=max(1.0, timeout_s - (time.time() - job["started"])))
@@ -215,22 +273,40 @@ def finish(job, timeout_s=TIMEOUT_S):
         raise SamplingError(f"sampling bench ran past {timeout_s} s")
     finally:
         job["log"].close()
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    broken = ("simulation interrupted", "Timestep too small", "timestep too small")
-    if process.returncode != 0 or any(line.lstrip().startswith(("Error", "ERROR")) for line in text.splitlines()) \
-            or any(part in text for part in broken):
-        raise SamplingError(f"ngspice failed in the sampling bench (exit {process.returncode}), "
-                            f"see {folder / 'ngspice.log'}")
-    waves = read_waves(folder / "sampling_waves.txt")
+    check_log(process.returncode, (folder / "ngspice.log").read_text(errors="replace"), folder / "ngspice.log")
+    probes = job["probes"]
+    waves = read_waves(folder / "sampling_waves.txt", SAVED + list(probes.values()), least_rows=100)
     transfer, samples = transfer_from(waves, job["starts"], job["vdd"])
     current = conversion_current(waves, *job["window"])
+    blocks = block_currents(waves, probes, current, *job["window"])
     elapsed = time.time() - job["started"]
     (folder / "sampling.json").write_text(json.dumps(
         {"transfer": transfer.to_json(), "figures": transfer.figures(), "samples": samples,
          "conversion_codes": job["codes"],
          "conversion_current_ua": {"vdda": current[0] * 1e6, "vref": current[1] * 1e6},
+         "block_current_ua": {f"{block} {supply}": value * 1e6 for (supply, block), value in blocks.items()},
          "analysis_s": elapsed}, indent=2) + "\n")
-    return transfer, current
+    return transfer, current, blocks
+
+
+def block_currents(waves, probes, totals, start_ns, stop_ns):
+    """Mean current of each block from each supply between two times, A.
+
+    The blocks must add up to the supply's own current, or a block was missed.
+    """
+    time_axis = waves["time"]
+    inside = (time_axis >= start_ns * 1e-9) & (time_axis <= stop_ns * 1e-9)
+    if inside.sum() < 10:
+        raise SamplingError(f"too few points between {start_ns} and {stop_ns} ns for the block currents")
+    span = time_axis[inside][-1] - time_axis[inside][0]
+    found = {key: float(np.trapezoid(waves[name][inside], time_axis[inside]) / span)
+             for key, name in probes.items()}
+    for supply, total in zip(SUPPLIES, totals):
+        parts = sum(value for (source, _), value in found.items() if source == supply)
+        if abs(parts - total) > 0.02 * abs(total) + 0.2e-6:
+            raise SamplingError(f"the blocks draw {parts * 1e6:.3f} uA from {supply}, "
+                                f"the supply {total * 1e6:.3f} uA")
+    return found
 
 
 def conversion_current(waves, start_ns, stop_ns):
@@ -249,22 +325,6 @@ def conversion_current(waves, start_ns, stop_ns):
     if currents[0] + currents[1] <= 0:
         raise SamplingError("the core draws no current in its conversions")
     return tuple(currents)
-
-
-def read_waves(path):
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise SamplingError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path)
-    except ValueError as error:
-        raise SamplingError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 2 * len(SAVED) or data.shape[0] < 100:
-        raise SamplingError(f"{path}: expected {2 * len(SAVED)} columns of a transient, read {data.shape}")
-    waves = {"time": data[:, 0]}
-    for index, name in enumerate(SAVED):
-        waves[name] = data[:, 2 * index + 1]
-    return waves
 
 
 def openings(waves, starts_ns, vdd):

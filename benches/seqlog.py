@@ -25,10 +25,20 @@ class Calibration:
 
 
 @dataclass
+class Trim:
+    t_ns: float
+    cycle: int
+    trim_os: int
+    trim_ml: int
+    trim_hm: int
+
+
+@dataclass
 class Log:
     mode: str = ""
     cal_cycles_planned: int = -1
     calibrations: list = field(default_factory=list)
+    trims: list = field(default_factory=list)        # Trim at cycle 0 and at each change
     samples: list = field(default_factory=list)      # (conversion, t_ns)
     holds: dict = field(default_factory=dict)        # conversion -> [(code, t_ns)]
     douts: dict = field(default_factory=dict)        # conversion -> (code, t_ns)
@@ -57,6 +67,13 @@ class Log:
     @property
     def cal_error(self):
         return self.calibrations[0].error
+
+    @property
+    def first_trims(self):
+        """Trim records of the calibration from power-up, up to its cal_done."""
+        starts = [index for index, item in enumerate(self.trims) if item.cycle == 0]
+        end = starts[1] if len(starts) > 1 else len(self.trims)
+        return [item for item in self.trims[:end] if item.t_ns <= self.cal_done_ns]
 
     @property
     def hold_blocks(self):
@@ -97,6 +114,9 @@ def read(path):
                 float(fields["t_ns"]), int(fields["cycle"]), int(fields["os"]), int(fields["ml"]),
                 int(fields["hm"]), {key: int(fields[key]) for key in ("ml1", "ml2", "hm1", "hm2")},
                 int(fields["error"])))
+        elif kind == "trim":
+            log.trims.append(Trim(float(fields["t_ns"]), int(fields["cycle"]), int(fields["os"]),
+                                  int(fields["ml"]), int(fields["hm"])))
         elif kind == "sample":
             log.samples.append((int(fields["conv"]), float(fields["t_ns"])))
         elif kind == "hold":

@@ -21,11 +21,22 @@ TIMEOUT_S = 40 * 60
 
 def main():
     run = harness.Run()
-    work, header, netlist, vdd, started = run.work, run.header, run.netlist, run.vdd, run.started
+    model = modelcheck.measured(run.work / "nodecap", run.header, run.netlist, run.vdd, harness.env_cap())
+    sampling_job = sampling.start_at_optimum(run.work / "sampling", run.header, run.netlist, run.vdd,
+                                             model.analysis)
 
-    matrices, island = run.node_loads()
-    model = modelcheck.Comparison(netlist, matrices, harness.env_cap(), island)
-    sampling_job = sampling.start_at_optimum(work / "sampling", header, netlist, vdd, model.analysis)
+    # the sampling network runs beside the main transient and dies with it
+    try:
+        figures = convert(run, sampling_job, model)
+    except BaseException:
+        sampling.stop(sampling_job)
+        raise
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def convert(run, sampling_job, model):
+    work, header, netlist, vdd, started = run.work, run.header, run.netlist, run.vdd, run.started
     vvp = harness.compile_controller(work)
     plan = seqlog.dry_run(work, "sine", 40000)
     numbers = plan.normal[:CONVERSIONS]
@@ -48,27 +59,24 @@ def main():
     codes = [log.douts[number][0] for number in numbers]
 
     # the model from the pins, through the sampling network at this corner
-    network, _ = sampling.finish(sampling_job)
+    network, _, _ = sampling.finish(sampling_job)
     opening = sampling.openings(waves, [log.start_ns(number) for number in numbers], vdd)
     pins, slopes = sampling.pins_at(waves, opening)
     from_pins = model.predict(log.trim_hm, log.trim_ml, network.held(pins, slopes))
-    prediction = model.predict(log.trim_hm, log.trim_ml, sampled)
-    errors = [abs(a - b) for a, b in zip(codes, prediction.codes)]
-    pin_errors = [abs(a - b) for a, b in zip(codes, from_pins.codes)]
+    held = model.predict(log.trim_hm, log.trim_ml, sampled)
 
     with open(work / "sine_detail.txt", "w") as detail:
         detail.write(f"trims os {log.trim_os} hm {log.trim_hm} ml {log.trim_ml} error {log.cal_error}\n")
         for pin, slope, volts, code, expected, held_expected in zip(pins, slopes, sampled, codes,
-                                                                    from_pins.codes, prediction.codes):
+                                                                    from_pins.codes, held.codes):
             detail.write(f"pins {pin:+.6f} slope {slope * 1e-6:+.4f} V/us sampled {volts:+.6f} code {code} "
-                         f"model {held_expected} pins model {expected}\n")
-    print(f"code_error_lsb = {max(errors):.6g}")
-    print(f"code_error_pins_lsb = {max(pin_errors):.6g}")
-    print(f"code_min = {min(codes)}")
-    print(f"code_max = {max(codes)}")
-    print(f"cal_cycles = {log.cal_cycles}")
-    print(f"analysis_s = {elapsed:.6g}")
-    print(f"bench_s = {time.time() - started:.6g}")
+                         f"pins model {expected} held model {held_expected}\n")
+
+    # the model fed the pins is judged; the held top plates stay as a diagnostic
+    return {"code_error_lsb": max(abs(a - b) for a, b in zip(codes, from_pins.codes)),
+            "code_error_held_lsb": max(abs(a - b) for a, b in zip(codes, held.codes)),
+            "code_min": min(codes), "code_max": max(codes), "cal_cycles": log.cal_cycles,
+            "analysis_s": elapsed, "bench_s": time.time() - started}
 
 
 if __name__ == "__main__":

@@ -64,10 +64,9 @@ set_false_path -hold -from [get_ports rst_n]
 # Comparator clock gate
 # ==============================================================================
 # OpenSTA infers no clock gating check on the strobe gate, because its output
-# reaches no register. The latch output must not change before clk rises at the
-# gate, or cmp_clk glitches, so that hold check is set by hand. OpenSTA places
-# a latch output one period late in a data check, and the hold multicycle of -1
-# brings the check back onto the same rising edge.
+# reaches no register, so both sides are set as data checks against clk at the
+# gate. The latch output may change only while clk is high at the gate: after
+# it rises and before it falls, or cmp_clk glitches or is clipped.
 set strobe_latch  [get_cells -of_objects [get_pins -of_objects [get_nets cmp_en_latched] -filter "direction == output"]]
 set strobe_enable [get_pins -of_objects [get_nets cmp_en_latched] -filter "direction == input"]
 if {[llength $strobe_enable] != 1} {
@@ -78,5 +77,13 @@ foreach pin [get_pins -of_objects [get_cells -of_objects $strobe_enable] -filter
         set strobe_clock $pin
     }
 }
-set_data_check -rise_from $strobe_clock -to $strobe_enable -hold 0.0
-set_multicycle_path -1 -hold -from $strobe_latch
+set_data_check -fall_from $strobe_clock -to $strobe_enable -setup 0.0
+set_data_check -rise_from $strobe_clock -to $strobe_enable -hold  0.0
+
+# OpenSTA times a data check as zero-cycle: with no multicycle the setup edge
+# is the clk fall before the launching rise, and the hold check takes the next
+# launch against that rise. A setup multicycle of 1 moves the setup edge onto
+# the fall in the launching cycle (2 would move it a period further), and -1
+# brings the hold check back onto the launching rise.
+set_multicycle_path  1 -setup -from $strobe_latch
+set_multicycle_path -1 -hold  -from $strobe_latch

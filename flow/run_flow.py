@@ -54,10 +54,24 @@ def route_violations(drc_report, route_log):
 
 
 def corner_slack(report, corner):
-    """Worst of the setup and hold slack of one corner, in ns."""
+    """Worst of the setup and hold slack of one corner, in ns.
+
+    A latch that borrows reads 0 here; the time it borrows is checked further
+    on, at the comparator clock gate.
+    """
+    return min(slack_lines(report, "worst slack", corner).values())
+
+
+def gate_slack(report, corner):
+    """Setup and hold slack of the comparator clock gate at one corner, in ns."""
+    found = slack_lines(report, "gate slack", corner)
+    return {"setup": found["max"], "hold": found["min"]}
+
+
+def slack_lines(report, label, corner):
     found = {}
     for line in read(report).splitlines():
-        match = re.fullmatch(r"worst slack (\S+) (max|min) (\S+)", line.strip())
+        match = re.fullmatch(rf"{label} (\S+) (max|min) (\S+)", line.strip())
         if match and match.group(1) == corner:
             try:
                 value = float(match.group(3))
@@ -65,12 +79,14 @@ def corner_slack(report, corner):
                 raise ReportError(f"{report}: unreadable slack in '{line}'") from None
             if not math.isfinite(value) or abs(value) > 1e6:
                 raise ReportError(f"{report}: no constrained path behind '{line}'")
+            if match.group(2) in found:
+                raise ReportError(f"{report}: second line for '{line}'")
             found[match.group(2)] = value
     missing = {"max", "min"} - set(found)
     if missing:
-        raise ReportError(f"{report}: no {' or '.join(sorted(missing))} slack "
+        raise ReportError(f"{report}: no {label} {' or '.join(sorted(missing))} "
                           f"for corner {corner}")
-    return min(found.values())
+    return found
 
 
 def read(path):
@@ -106,12 +122,18 @@ def figures(work):
     reports = work / "reports" / PLATFORM / DESIGN / VARIANT
     logs = work / "logs" / PLATFORM / DESIGN / VARIANT
     slack = reports / "6_corner_slack.rpt"
-    return {
-        "route_violations": route_violations(reports / "5_route_drc.rpt",
-                                             logs / "5_2_route.log"),
-        "slack_slow_ns": corner_slack(slack, "slow"),
-        "slack_fast_ns": corner_slack(slack, "fast"),
-    }
+    values = {"route_violations": route_violations(reports / "5_route_drc.rpt",
+                                                   logs / "5_2_route.log")}
+
+    # OpenSTA's worst slack holds the gate's checks already; they are folded in
+    # again so that the rows cannot lose them
+    gates = {corner: gate_slack(slack, corner) for corner in ("slow", "fast")}
+    for corner, gate in gates.items():
+        values[f"slack_{corner}_ns"] = min(corner_slack(slack, corner), *gate.values())
+    for corner, gate in gates.items():
+        for side, value in gate.items():
+            values[f"gate_{side}_{corner}_ns"] = value
+    return values
 
 
 def main():

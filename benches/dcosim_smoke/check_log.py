@@ -11,6 +11,7 @@ import sys
 
 FIELDS = {
     "mode":     ["name", "cal_cycles"],
+    "trim":     ["t_ns", "cycle", "os", "ml", "hm"],
     "cal_done": ["t_ns", "cycle", "os", "ml", "hm", "ml1", "ml2", "hm1", "hm2", "error"],
     "sample":   ["t_ns", "cycle", "conv", "hold", "os", "ml", "hm"],
     "hold":     ["t_ns", "cycle", "conv", "code"],

@@ -208,3 +208,18 @@ def test_load_below_the_array_fails():
     matrices = measured_matrices(array, (0.0, -20e-15, 0.0), 0.0, 0.02)
     with pytest.raises(RuntimeError):
         modelcheck.parasitics_from(array, matrices)
+
+
+@pytest.mark.parametrize("returncode, log", [
+    (1, "done\n"),
+    (0, "Error: unknown subckt: sar_core\n"),
+    (0, "doAnalyses: TRAN:  Timestep too small; time = 1e-07\n"),
+    (0, "simulation interrupted\n"),
+])
+def test_failed_ngspice_runs_raise(returncode, log):
+    with pytest.raises(RuntimeError):
+        harness.check_log(returncode, log, "ngspice.log")
+
+
+def test_a_clean_ngspice_log_passes():
+    harness.check_log(0, "Note: no errors\nNo. of Data Rows : 2001\n", "ngspice.log")

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
+import harness  # noqa: E402
 import sampling  # noqa: E402
 from colsplit.sampling import SamplingError  # noqa: E402
 
@@ -120,12 +121,62 @@ def test_expected_codes_from_scale_and_lsb():
                                                     512 + int(np.floor(-0.6 * 0.9 / 1.8e-3))]
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "columns"])
+@pytest.mark.parametrize("case", ["missing", "garbled", "columns", "short"])
 def test_bad_wave_file_fails(tmp_path, case):
     path = tmp_path / "sampling_waves.txt"
     if case == "garbled":
         path.write_text("1 2 x\n")
     elif case == "columns":
         np.savetxt(path, np.zeros((200, 4)))
+    elif case == "short":
+        np.savetxt(path, np.zeros((20, 2 * len(sampling.SAVED))))
+    with pytest.raises(RuntimeError):
+        harness.read_waves(path, sampling.SAVED, least_rows=100)
+
+
+# ==============================================================================
+# Current by block
+# ==============================================================================
+
+CORE_TEXT = """.subckt sar_core VINP VREF VDDA VSSA
+XARRAY TOP X1
++ VSSA tsc_array
+XCMP TOP X1 CLK VDDA VSSA comparator
+XDRV1 D1 B1 VREF VDDA VSSA sw_driver scale=32
+XDRV2 D2 B2 VREF VDDA VSSA sw_driver_rel scale=4
+.ends sar_core
+"""
+
+
+def test_supplies_split_by_block():
+    text, probes = sampling.split_supplies(CORE_TEXT)
+    assert probes == {("VDDA", "comparator"): "i(v.xcore.vivdda_comparator)",
+                      ("VDDA", "drivers"): "i(v.xcore.vivdda_drivers)",
+                      ("VREF", "drivers"): "i(v.xcore.vivref_drivers)"}
+    lines = text.splitlines()
+    assert "XCMP TOP X1 CLK VDDA_comparator VSSA comparator" in lines
+    assert "XDRV2 D2 B2 VREF_drivers VDDA_drivers VSSA sw_driver_rel scale=4" in lines
+    assert "XARRAY TOP X1 VSSA tsc_array" in lines
+    assert "VIVREF_drivers VREF VREF_drivers 0" in lines
+    assert lines.index("VIVDDA_comparator VDDA VDDA_comparator 0") < lines.index(".ends sar_core")
+
+
+def test_a_block_of_no_known_cell_fails():
     with pytest.raises(SamplingError):
-        sampling.read_waves(path)
+        sampling.split_supplies(CORE_TEXT.replace("comparator\n", "mystery_amp\n"))
+    with pytest.raises(SamplingError):
+        sampling.split_supplies(".subckt sar_core A B\nXARRAY A B tsc_array\n.ends\n")
+
+
+def test_block_currents_add_up_to_the_supplies():
+    time_axis = np.linspace(0, 2e-6, 401)
+    waves = {"time": time_axis, "a": np.full_like(time_axis, 30e-6), "b": np.full_like(time_axis, 12e-6),
+             "c": np.full_like(time_axis, 8e-6)}
+    probes = {("VDDA", "comparator"): "a", ("VDDA", "drivers"): "b", ("VREF", "drivers"): "c"}
+    found = sampling.block_currents(waves, probes, (42e-6, 8e-6), 0.0, 2000.0)
+    assert found[("VDDA", "comparator")] == pytest.approx(30e-6)
+    assert found[("VREF", "drivers")] == pytest.approx(8e-6)
+    with pytest.raises(SamplingError):
+        sampling.block_currents(waves, probes, (52e-6, 8e-6), 0.0, 2000.0)
+    with pytest.raises(SamplingError):
+        sampling.block_currents(waves, probes, (42e-6, 4e-6), 0.0, 2000.0)

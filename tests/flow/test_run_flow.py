@@ -9,7 +9,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "flow"))
 
-from run_flow import ReportError, corner_slack, route_violations  # noqa: E402
+from run_flow import ReportError, corner_slack, figures, gate_slack, route_violations  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
 
 VIOLATION = """violation type: Short
 \tsrcs: net12 net40
@@ -112,3 +114,56 @@ def test_unconstrained_or_garbled_slack_fails(tmp_path, value):
 def test_missing_slack_report_fails(tmp_path):
     with pytest.raises(ReportError):
         corner_slack(tmp_path / "6_corner_slack.rpt", "slow")
+
+
+# ==============================================================================
+# Comparator clock gate
+# ==============================================================================
+
+def routed_work(folder, slack_text):
+    reports = folder / "reports" / "ihp-sg13g2" / "sar_ctrl" / "base"
+    logs = folder / "logs" / "ihp-sg13g2" / "sar_ctrl" / "base"
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    write(reports, "5_route_drc.rpt", "")
+    write(logs, "5_2_route.log", ROUTE_LOG.format(first=14, last=0))
+    write(reports, "6_corner_slack.rpt", slack_text)
+    return folder
+
+
+def test_gate_slack_from_routed_report():
+    report = CASES / "flow_corner_slack.rpt"
+    assert gate_slack(report, "slow") == pytest.approx({"setup": 30.263533, "hold": 0.370708})
+    assert gate_slack(report, "fast") == pytest.approx({"setup": 30.841095, "hold": 0.154701})
+    assert corner_slack(report, "slow") == 0.0
+
+
+def test_gate_slack_is_folded_into_corner_slack(tmp_path):
+    text = (CASES / "flow_corner_slack.rpt").read_text()
+    work = routed_work(tmp_path, text.replace("gate slack fast min 0.154701",
+                                              "gate slack fast min -0.0204"))
+    values = figures(work)
+    assert values["slack_slow_ns"] == 0.0
+    assert values["slack_fast_ns"] == pytest.approx(-0.0204)
+    assert values["gate_setup_slow_ns"] == pytest.approx(30.263533)
+    assert values["gate_hold_fast_ns"] == pytest.approx(-0.0204)
+
+
+@pytest.mark.parametrize("corner, old, new", [
+    ("slow", "gate slack slow max 30.263533", "gate slack slow max 30.26.3533"),
+    ("fast", "gate slack fast min 0.154701", "gate slack fast min inf"),
+    ("fast", "gate slack fast min 0.154701", ""),
+    ("slow", "gate slack slow min 0.370708", "gate slack slow min 0.370708\ngate slack slow min 0.2"),
+])
+def test_garbled_gate_slack_fails(tmp_path, corner, old, new):
+    text = (CASES / "flow_corner_slack.rpt").read_text()
+    assert old in text
+    report = write(tmp_path, "6_corner_slack.rpt", text.replace(old, new))
+    with pytest.raises(ReportError):
+        gate_slack(report, corner)
+
+
+def test_report_without_gate_lines_fails(tmp_path):
+    work = routed_work(tmp_path, SLACK)
+    with pytest.raises(ReportError):
+        figures(work)

@@ -15,7 +15,8 @@ FIGURES = ("dnl_p99_lsb", "reach", "clip_margin_db", "input_scale", "span_v", "s
            "bank_reach_ml_hi_lsb", "opt_code_hm", "opt_code_ml", "cal_code_error_p_gt1",
            "residual_step_p99_lsb", "cmp_noise_uv", "cmp_noise_cal_uv", "tie_noise_uv",
            "sndr_db", "sfdr_db", "enob_bits", "walden_fj", "current_ua", "sampling_gain", "pedestal_mv",
-           "sampling_departure_uv", "tracking_tau2_ps", "sampled_noise_uv")
+           "sampling_departure_uv", "tracking_tau2_ps", "sampled_noise_uv",
+           "array_total_cu", "conventional_total_cu", "example_14_total_cu", "example_14_conventional_cu")
 
 
 def run(root, workdir, netlist=None, drop=(), **extra):
@@ -77,6 +78,10 @@ def test_figures_at_typical(typical):
     assert values["sndr_db"] < 59.42
     assert values["enob_bits"] == pytest.approx((values["sndr_db"] - 1.76) / 6.02)
     assert values["sampling_gain"] == pytest.approx(0.9106)
+    # 82 Cu of units, 31 cells of Cu/10 and 31 of Cu/4 in each half
+    assert values["array_total_cu"] == pytest.approx(82 + 3.1 + 7.75, abs=0.2)
+    assert values["conventional_total_cu"] == 80
+    assert (values["example_14_total_cu"], values["example_14_conventional_cu"]) == (185, 256)
     # 30 uA at 1.2 V and 10 uA at 1.0 V
     assert values["current_ua"] == pytest.approx(40.0)
     assert values["walden_fj"] == pytest.approx(46e-6 / (2 ** values["enob_bits"] * 1e6) * 1e15, rel=1e-4)

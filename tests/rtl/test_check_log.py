@@ -12,6 +12,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "..", "benches", "dcosim_smoke", "check_log.py")
 
 GOOD = """mode name=converter cal_cycles=91
+trim t_ns=207.550 cycle=0 os=32 ml=16 hm=16
+trim t_ns=520.050 cycle=5 os=16 ml=16 hm=16
+trim t_ns=5895.111 cycle=91 os=21 ml=19 hm=16
 sample t_ns=5895.111 cycle=91 conv=1 hold=0 os=21 ml=19 hm=16
 cal_done t_ns=5895.111 cycle=91 os=21 ml=19 hm=16 ml1=9 ml2=28 hm1=15 hm2=16 error=0
 dout t_ns=6832.638 cycle=106 conv=1 code=682
@@ -71,6 +74,9 @@ check("log_short_line_fails", status != 0, f"status={status}")
 
 status, _ = run(GOOD.replace("cal_done", "cal_dome"))
 check("log_without_cal_done_fails", status != 0, f"status={status}")
+
+status, _ = run(GOOD.replace("cycle=5 os=16", "cycle=5 os=16 code=3"))
+check("log_trim_extra_field_fails", status != 0, f"status={status}")
 
 status, figures = run(GOOD.replace("cycle=118", "cycle=119"))
 check("log_uneven_hold_spacing", status == 0 and "hold_spacing" not in figures, f"{figures}")

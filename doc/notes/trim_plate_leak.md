@@ -8,6 +8,6 @@ In the H-M comparison the half whose lower chain switches down takes X1 from its
 
 ## Fix
 
-A scheme that switches one half at a time, always raising the lower chain, removes the leak, but it halves the sensed signal. A review showed the M-L bank would then no longer cover four sigma of comparator offset, and noise would push the H-M step past 0.25 LSB in about 8 % of power-ups, so it was rejected (doc/design_review.rst, section 3).
+A scheme that switches one half at a time, always raising the lower chain, removes the leak, but it halves the sensed signal. A review showed the M-L bank would then no longer cover four sigma of comparator offset, and noise would push the H-M step past 0.25 LSB in about 8 % of power-ups, so it was rejected (colsplit-sar design review, section 3).
 
-The fix acts at the plate instead. While the array samples, each off trim plate is tied to VB = 0.4 VREF (spice/trim_bias.spice, a second NMOS in spice/trim_switch.spice), and set bits stay on ground. The falling half of an H-M comparison now brings its off plates down to about 0.05 V, where the switches stay off: at ff_hot a plate fell from 0.40 V to 0.048 V and still held 0.045 V 100 ns later (one-bit ngspice run). The change was reviewed before it was built (doc/design_review.rst, section 4). The divider draws about 10 uA from VREF.
+The fix acts at the plate instead. While the array samples, each off trim plate is tied to VB = 0.4 VREF (spice/trim_bias.spice, a second NMOS in spice/trim_switch.spice), and set bits stay on ground. The falling half of an H-M comparison now brings its off plates down to about 0.05 V, where the switches stay off: at ff_hot a plate fell from 0.40 V to 0.048 V and still held 0.045 V 100 ns later (one-bit ngspice run). The change was reviewed before it was built (colsplit-sar design review, section 4). The divider draws about 10 uA from VREF.
