@@ -4,9 +4,10 @@
 """Capacitance matrix of TOP, X1 and X2 of both halves from small-signal runs.
 
 The core sits in its conversion state (switches open, drivers static), each
-floating node is biased through 1 GOhm, and a 1 A AC current is injected into
+floating node is biased through 1 MOhm, and a 1 A AC current is injected into
 one node at a time at 1 MHz. The admittance matrix is the inverse of the
 impedance columns, and its imaginary part over omega is the capacitance matrix.
+The bias resistors add only to the real part.
 """
 import json
 import os
@@ -20,6 +21,11 @@ from harness import check_log, core_ports
 NODES = ["TOP_P", "X1_P", "X2_P", "TOP_N", "X1_N", "X2_N"]
 FREQUENCY = 1e6
 VCM = 0.6
+# Off ties and switches leak up to 10 nA into TOP at ff, 85 C and 1.08 V, which
+# held TOP near 0.99 V through a 1 GOhm bias. Through 1 MOhm the nodes stay
+# within 10 mV of their bias, and the operating point is checked.
+BIAS_OHM = 1e6
+BIAS_TOLERANCE_V = 0.02
 LEVELS = (-1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0)
 
 
@@ -46,13 +52,15 @@ def deck_text(header, netlist, core, trim_code, vdd, differential=0.0, common=VC
         lines.append(f"V{name} {name} 0 {value}")
     lines.append("XCORE " + " ".join(core_ports()) + " sar_core")
     for node in NODES:
-        lines.append(f"RB{node} xcore.{node.lower()} BIAS{node[-1]} 1G")
+        lines.append(f"RB{node} xcore.{node.lower()} BIAS{node[-1]} {BIAS_OHM:g}")
     lines.append(f"VBIASP BIASP 0 {common + differential / 2}")
     lines.append(f"VBIASN BIASN 0 {common - differential / 2}")
     for index, node in enumerate(NODES):
         lines.append(f"IAC{index} 0 xcore.{node.lower()} DC 0 AC 0")
     lines.append(".control")
     lines.append("set num_threads=1")
+    lines.append("op")
+    lines.append("wrdata bias.txt " + " ".join(f"xcore.{node.lower()}" for node in NODES) + " biasp biasn")
     for index in range(len(NODES)):
         for other in range(len(NODES)):
             lines.append(f"alter IAC{other} ac = {1 if other == index else 0}")
@@ -80,6 +88,17 @@ def capacitance_matrix(columns):
     return admittance.imag / (2 * np.pi * FREQUENCY)
 
 
+def check_bias(path):
+    """Every floating node at its bias level; a leak that moves one would load it elsewhere."""
+    values = [float(item) for item in pathlib.Path(path).read_text().split()][1::2]
+    if len(values) != len(NODES) + 2:
+        raise ValueError(f"{path}: expected {len(NODES) + 2} levels, read {len(values)}")
+    bias = {"P": values[-2], "N": values[-1]}
+    for node, level in zip(NODES, values):
+        if abs(level - bias[node[-1]]) > BIAS_TOLERANCE_V:
+            raise RuntimeError(f"{path}: {node} sits at {level:.4f} V against its bias {bias[node[-1]]:.4f} V")
+
+
 def run_matrix(folder, deck, timeout):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "nodecap.sp").write_text(deck)
@@ -87,6 +106,7 @@ def run_matrix(folder, deck, timeout):
                          text=True, timeout=timeout)
     (folder / "nodecap.log").write_text(run.stdout + run.stderr)
     check_log(run.returncode, run.stdout + run.stderr, folder / "nodecap.log")
+    check_bias(folder / "bias.txt")
     return capacitance_matrix([read_column(folder / f"column{index}.txt") for index in range(len(NODES))])
 
 

@@ -105,6 +105,25 @@ def test_grid_without_zero_fails():
         nodecap.island_charge(levels)
 
 
+def bias_file(path, levels, bias_p, bias_n):
+    """wrdata of an operating point: a scale and a value for every vector."""
+    values = list(levels) + [bias_p, bias_n]
+    path.write_text(" ".join(f"1.0 {value}" for value in values) + "\n")
+    return path
+
+
+def test_nodes_at_their_bias_pass(tmp_path):
+    path = bias_file(tmp_path / "bias.txt", [0.103, 0.1, 0.1, 0.997, 1.0, 1.0], 0.1, 1.0)
+    nodecap.check_bias(path)
+
+
+def test_node_pulled_off_its_bias_fails(tmp_path):
+    # a leak of 0.4 nA through 1 GOhm held TOP_P near 0.99 V
+    path = bias_file(tmp_path / "bias.txt", [0.99, 0.55, 0.55, 0.99, 0.55, 0.55], 0.55, 0.55)
+    with pytest.raises(RuntimeError, match="TOP_P"):
+        nodecap.check_bias(path)
+
+
 def test_garbled_column_fails(tmp_path):
     column = tmp_path / "column0.txt"
     column.write_text("1e6 0.1 0.2\n")
