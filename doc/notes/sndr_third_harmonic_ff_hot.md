@@ -10,4 +10,4 @@ The model adds to every held sample the shift that the non-linear charge of TOP,
 
 ## Fix
 
-None yet. The junctions on X1 and X2 (trim switches, X ties and the calibration ties) are the likely source, since the floating nodes swing furthest at ff_hot. The next step is to split the shift by node and by device, and then to shrink those junctions or bias their wells. Until then the row is met with the figures above, and it is read again at every CI run.
+Most of the cubic came from the measurement, not the circuit. The nodecap runs biased the floating nodes through 1 GOhm, and off-tie leakage pulled the top plates 65 mV off their bias at the held common mode and up to 190 mV at the outer levels at ff_hot (note "DC levels 8 LSB off the model at ff_hot_lv"). With the nodes biased through 1 MOhm and their operating point checked, the cubic falls to -2.3 mV/V^3 at ff_hot and -0.9 mV/V^3 at tt, and the model bench at ff_hot gives a median SNDR of 58.97 dB with an SFDR of 73.1 dB (model bench at ff_hot after that change, 2026-12-24). The junctions on X1 and X2 still bend the charge more at ff_hot than at tt; no circuit change was made for it.
