@@ -78,12 +78,8 @@ def main():
                                                  model.analysis)
 
     # the sampling network runs beside the main transient and dies with it
-    try:
+    with sampling.beside(sampling_job):
         figures = convert(run, sampling_job, model)
-    except BaseException:
-        if sampling_job:
-            sampling.stop(sampling_job)
-        raise
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

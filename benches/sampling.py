@@ -10,6 +10,7 @@ a sine at the model's input frequency then gives the tracking delay, read as
 the part of each held sample that the static transfer leaves, against the
 pins' slope at the opening instant.
 """
+import contextlib
 import json
 import pathlib
 import subprocess
@@ -261,6 +262,17 @@ def stop(job):
         job["process"].kill()
         job["process"].wait()
     job["log"].close()
+
+
+@contextlib.contextmanager
+def beside(job):
+    """The bench's own work, with the sampling run stopped if that work fails; no run where job is None."""
+    try:
+        yield
+    except BaseException:
+        if job is not None:
+            stop(job)
+        raise
 
 
 def finish(job, timeout_s=TIMEOUT_S):

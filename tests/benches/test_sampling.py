@@ -2,6 +2,7 @@
 # test_sampling.py   sampling bench timeline and readers
 # ------------------------------------------------------------------------------
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -180,3 +181,14 @@ def test_block_currents_add_up_to_the_supplies():
         sampling.block_currents(waves, probes, (52e-6, 8e-6), 0.0, 2000.0)
     with pytest.raises(SamplingError):
         sampling.block_currents(waves, probes, (42e-6, 4e-6), 0.0, 2000.0)
+
+
+def test_a_failing_bench_stops_its_sampling_run(tmp_path):
+    log = open(tmp_path / "ngspice.log", "w")
+    job = {"process": subprocess.Popen(["sleep", "30"]), "log": log}
+    with pytest.raises(RuntimeError):
+        with sampling.beside(job):
+            raise RuntimeError("main transient failed")
+    assert job["process"].poll() is not None and log.closed
+    with sampling.beside(None):
+        pass
